@@ -1,0 +1,250 @@
+"""Loop gains of every feedback loop in the channel, by double injection.
+
+Each loop is broken at one net inside a copy of the netlist: the devices named
+for the break move to a new net, and a 0 V source with a current source at its
+load side joins the two halves, so the operating point is unchanged. One AC run
+injects voltage and one injects current; t = (tv ti - 1) / (tv + ti + 2).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+
+CORE = [("channel", "xcore")]
+CFOA_A = CORE + [("core", "xa")]
+CFOA_B = CORE + [("core", "xb")]
+RLD = [("channel", "xrld")]
+
+# loop name, instance path down to the block, block, net, devices moved to the
+# new net, the side that drives the loop, gain pin
+LOOPS = [
+    ("cfoa_a_g4", CORE, "core", "outp", ["xa"], "moved", "vdd"),
+    ("cfoa_b_g4", CORE, "core", "outn", ["xb"], "moved", "vdd"),
+    ("cfoa_a_g2", CORE, "core", "outp", ["xa"], "moved", "0"),
+    ("cfoa_b_g2", CORE, "core", "outn", ["xb"], "moved", "0"),
+    ("rail_a_p", CFOA_A, "cfoa", "gpp", ["xmpp", "xmcp"], "stay", "vdd"),
+    ("rail_a_n", CFOA_A, "cfoa", "gpn", ["xmpn", "xmcn"], "stay", "vdd"),
+    ("rail_b_p", CFOA_B, "cfoa", "gpp", ["xmpp", "xmcp"], "stay", "vdd"),
+    ("rail_b_n", CFOA_B, "cfoa", "gpn", ["xmpn", "xmcn"], "stay", "vdd"),
+    ("ota", RLD, "rld", "rld", ["xci1", "xci2"], "stay", "vdd"),
+]
+
+
+class StabilityError(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckts(text):
+    blocks, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif keyword == ".ends" and current:
+            blocks[current].append(line)
+            current = None
+        elif current:
+            blocks[current].append(line)
+    return blocks
+
+
+def instance_nodes(line):
+    words = line.split()
+    plain = [index for index, word in enumerate(words) if "=" not in word]
+    return words, plain[1:-1]
+
+
+def break_net(block, name, net, devices, new_name, is_port):
+    """Copy of a block with the devices' pins on net moved to a new net."""
+    moved = net + "_x"
+    extra = [moved] if is_port else [net, moved]
+    out = []
+    found = set()
+    for line in block:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            out.append(" ".join([".subckt", new_name] + words[2:] + extra))
+        elif head in devices:
+            words, nodes = instance_nodes(line)
+            hits = [index for index in nodes if words[index].lower() == net]
+            if not hits:
+                raise StabilityError(f"{head} in {name} has no pin on {net}")
+            for index in hits:
+                words[index] = moved
+            found.add(head)
+            out.append(" ".join(words))
+        else:
+            out.append(line)
+    missing = set(devices) - found
+    if missing:
+        raise StabilityError(f"{name} has no device {', '.join(sorted(missing))}")
+    return out
+
+
+def lift(block, instance, new_child, new_name, ports):
+    """Copy of a parent block whose instance uses the new child and passes its extra ports up."""
+    out = []
+    found = False
+    for line in block:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            out.append(" ".join([".subckt", new_name] + words[2:] + ports))
+        elif head == instance:
+            words, nodes = instance_nodes(line)
+            last = nodes[-1] + 1 if nodes else 1
+            words = words[:last] + ports + [new_child] + words[last + 1:]
+            found = True
+            out.append(" ".join(words))
+        else:
+            out.append(line)
+    if not found:
+        raise StabilityError(f"no instance {instance} to lift")
+    return out
+
+
+def ports_of(block):
+    return [word.lower() for word in block[0].split()[2:] if "=" not in word]
+
+
+def map_up(blocks, path, block, net, top_nodes):
+    """Top-level node that a port of a block reaches through the instance path."""
+    node, child = net, block
+    for parent, instance in reversed(path):
+        index = ports_of(blocks[child]).index(node)
+        line = next(line for line in blocks[parent] if line.split()[0].lower() == instance)
+        words, nodes = instance_nodes(line)
+        node, child = words[nodes[index]].lower(), parent
+    return top_nodes[ports_of(blocks[child]).index(node)]
+
+
+def broken_channel(blocks, loop, top_nodes):
+    name, path, block, net, devices, side, gain = loop
+    child = f"{block}_brk"
+    is_port = net in ports_of(blocks[block])
+    lines = break_net(blocks[block], block, net, devices, child, is_port)
+    ports = [f"brk_{net}_x"] if is_port else [f"brk_{net}", f"brk_{net}_x"]
+    for parent, instance in reversed(path):
+        new_parent = f"{parent}_brk"
+        lines += lift(blocks[parent], instance, child, new_parent, ports)
+        child = new_parent
+    stay = map_up(blocks, path, block, net, top_nodes) if is_port else ports[0]
+    drive, load = (ports[-1], stay) if side == "moved" else (stay, ports[-1])
+    return lines, child, ports, drive, load
+
+
+def deck(loop, header, netlist, blocks):
+    name, path, block, net, devices, side, gain = loop
+    top_nodes = "vdd 0 inp inn outp outn gain vref iref rld".split()
+    lines, top, ports, drive, load = broken_channel(blocks, loop, top_nodes)
+    body = [
+        f"* loop gain of {name}",
+        f".include {header}",
+        f".include {netlist}",
+        *blocks["core"],
+        *blocks["channel"],
+        *lines,
+        ".include benches/patient.inc",
+        ".include benches/references.inc",
+        "vdd vdd 0 {vdd}",
+        "vgain gains 0 {vdd}" if gain == "vdd" else "vgain gains 0 0",
+        "rgain gains gain 1k",
+        f"xdut {' '.join(top_nodes)} {' '.join(ports)} {top}",
+        "cloadp outp 0 10p",
+        "cloadn outn 0 10p",
+    ]
+    body += ["xpatient inp inn rld body patient"]
+    body += [
+        ".nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5",
+        f"vprobe {drive} {load} dc 0 ac 1",
+        f"iprobe 0 {load} dc 0 ac 0",
+        ".control",
+        "set num_threads=1",
+        "ac dec 20 10 100meg",
+        f"let tv = -v({drive})/v({load})",
+        "alter vprobe acmag=0",
+        "alter iprobe acmag=1",
+        "ac dec 20 10 100meg",
+        "let ti = -i(vprobe)/(1+i(vprobe))",
+        "let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)",
+        f"write stab_{name}.raw t",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"stab_{name}.sp"
+    path.write_text(text)
+    log = folder / f"stab_{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
+    content = log.read_text()
+    errors = [line for line in content.splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors or not (folder / f"stab_{name}.raw").exists():
+        raise StabilityError(f"ngspice failed on {path.name}: {errors[:3]}, see {log}")
+    return "Transient op started" in content
+
+
+def run(folder, name, text):
+    # a loop gain read at a point from ngspice's transient fallback is not trusted:
+    # one retry with a larger gmin, then the loop fails
+    if not simulate(folder, name, text):
+        return
+    print(f"stab_{name}: operating point by transient fallback, retried with gmin=1e-9",
+          file=sys.stderr)
+    retry = text.replace("\n.include benches/patient.inc", "\n.options gmin=1e-9\n.include benches/patient.inc", 1)
+    if simulate(folder, name, retry):
+        raise StabilityError(f"no operating point for {name} without ngspice's transient fallback")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"stability: {missing} is not set", file=sys.stderr)
+        return 1
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(pdk, folder / ".spiceinit")
+    for extra in ("patient.inc", "references.inc"):
+        (folder / "benches").mkdir(exist_ok=True)
+        shutil.copy(ROOT / "benches" / extra, folder / "benches" / extra)
+    blocks = subckts(Path(netlist).read_text())
+    for top in ("core", "channel"):
+        blocks.update(subckts((ROOT / "cells" / f"{top}.spice").read_text()))
+    try:
+        for loop in LOOPS:
+            run(folder, loop[0], deck(loop, header, netlist, blocks))
+    except StabilityError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    return subprocess.run([sys.executable, "-m", "measure", "stability"], cwd=ROOT).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

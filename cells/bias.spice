@@ -1,0 +1,50 @@
+* bias mirror network with output-pair replica
+
+.subckt bias vdd vss iref iba ibb ibr i2a i2b
+
+* n reference, 1u from iref
+xrnr iref nrq vss rhigh w=0.5u l=55u b=0          ; 0.15 V across the n mirror devices
+xmnrc nrq iref nrx vss sg13_hv_nmos w=10u l=2u
+xmnr nrx nrq nrs vss sg13_hv_nmos w=10u l=10u     ; four 0.25u units
+xrnrs nrs vss vss rhigh w=0.5u l=55u b=0           ; 0.15 V degeneration on every mirror unit
+
+* p reference, 0.5u
+xmnp nx1 nrq nps vss sg13_hv_nmos w=5u l=10u
+xrnps nps vss vss rhigh w=0.5u l=110u b=0
+xmnpc prp iref nx1 vss sg13_hv_nmos w=5u l=2u
+xrpr prq prp vss rhigh w=0.5u l=110u b=0
+xmprc prq prp prx vdd sg13_hv_pmos w=10u l=2u
+xmpr prx prq prs vdd sg13_hv_pmos w=10u l=10u
+xrprs vdd prs vss rhigh w=0.5u l=110u b=0
+
+* block currents, 0.5u each into the blocks' n references
+xmoa px1 prq pas vdd sg13_hv_pmos w=10u l=10u
+xroa vdd pas vss rhigh w=0.5u l=110u b=0
+xmoac iba prp px1 vdd sg13_hv_pmos w=10u l=2u
+xmob px2 prq pbs vdd sg13_hv_pmos w=10u l=10u
+xrob vdd pbs vss rhigh w=0.5u l=110u b=0
+xmobc ibb prp px2 vdd sg13_hv_pmos w=10u l=2u
+xmor px3 prq prr vdd sg13_hv_pmos w=10u l=10u
+xror vdd prr vss rhigh w=0.5u l=110u b=0
+xmorc ibr prp px3 vdd sg13_hv_pmos w=10u l=2u
+
+* output-pair replica: one q3 instance at iq/4 and an m2 copy at its vbe
+xmoq px4 prq pqs vdd sg13_hv_pmos w=2.5u l=10u    ; 0.125u, one q3 instance's share
+xroq vdd pqs vss rhigh w=0.5u l=440u b=0
+xmoqc qr prp px4 vdd sg13_hv_pmos w=2.5u l=2u
+xqr qr qr vss vss npn13G2 selft=0                  ; selft off: uW dissipation heats by mK
+xmr2 r2d qr r2m vss sg13_hv_nmos w=10u l=10u       ; same size and stack as m2
+xmr2s r2m qr vss vss sg13_hv_nmos w=10u l=10u
+xrr2 r2q r2d vss rhigh w=0.5u l=110u b=0
+xmr2pc r2q r2d r2x vdd sg13_hv_pmos w=10u l=2u
+xmr2p r2x r2q vdd vdd sg13_hv_pmos w=10u l=10u
+xmo2a px5 r2q vdd vdd sg13_hv_pmos w=10u l=10u
+xmo2ac i2a r2d px5 vdd sg13_hv_pmos w=10u l=2u
+xmo2b px6 r2q vdd vdd sg13_hv_pmos w=10u l=10u
+xmo2bc i2b r2d px6 vdd sg13_hv_pmos w=10u l=2u
+
+* wire load estimates
+cwq qr vss 10f
+cwr r2d vss 10f
+cwp prp vss 10f
+.ends bias

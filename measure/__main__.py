@@ -1,0 +1,5 @@
+import sys
+
+from .post import main
+
+sys.exit(main())

@@ -1,0 +1,108 @@
+"""Datasheet curves from the benches' raw files of one corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.raw import read  # noqa: E402
+
+BUILD = Path("build/signoff")
+
+
+def run_folder(bench, corner):
+    folder = BUILD / f"turmic.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"plots: no run of {bench} at {corner} in {folder}; run make sim first")
+    return folder
+
+
+def response(folder, name):
+    plot = read(folder / name)[0]
+    return np.real(plot["frequency"]), plot["vout"]
+
+
+def bandwidth(corner, out):
+    folder = run_folder("bandwidth", corner)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for name, label in (("bw_g2.raw", "gain 2"), ("bw_g4.raw", "gain 4")):
+        freq, h = response(folder, name)
+        axis.semilogx(freq, 20 * np.log10(np.abs(h)), label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("differential gain (dB)")
+    axis.set_ylim(-20, 20)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    axis.set_title(f"closed-loop response, {corner}")
+    figure.tight_layout()
+    figure.savefig(out / "bandwidth.png", dpi=90)
+
+
+def noise(corner, out):
+    folder = run_folder("noise", corner)
+    plot = read(folder / "noise.raw")[0]
+    freq = np.real(plot["frequency"])
+    density = np.real(plot["inoise_spectrum"])
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.loglog(freq, density * 1e9)
+    axis.axvspan(0.5, 150, alpha=0.1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.set_title(f"input-referred noise, gain 4, {corner}")
+    figure.tight_layout()
+    figure.savefig(out / "noise.png", dpi=90)
+
+
+def cmrr(corner, out):
+    folder = run_folder("cmrr", corner)
+    freq, h_dm = response(folder, "cmrr_dm.raw")
+    _, h_cm = response(folder, "cmrr_cm.raw")
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.semilogx(freq, 20 * np.log10(np.abs(h_dm) / np.abs(h_cm)))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("CMRR (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.set_title(f"CMRR without mismatch, gain 4, {corner}")
+    figure.tight_layout()
+    figure.savefig(out / "cmrr.png", dpi=90)
+
+
+def channel(corner, out):
+    folder = run_folder("channel", corner)
+    plot = read(folder / "channel.raw")[0]
+    time = np.real(plot["time"])
+    figure, axes = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    axes[0].plot(time * 1e3, np.real(plot["vd"]))
+    axes[0].set_ylabel("outp - outn (V)")
+    axes[1].plot(time * 1e3, np.real(plot["v(body)"]), label="body")
+    axes[1].plot(time * 1e3, np.real(plot["v(rld)"]), label="rld")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (ms)")
+    axes[1].legend()
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(f"channel, gain 4, 1 mV at 10 Hz, 150 mV offset, {corner}")
+    figure.tight_layout()
+    figure.savefig(out / "channel.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for plot in (bandwidth, noise, cmrr, channel):
+        plot(args.corner, out)
+
+
+if __name__ == "__main__":
+    main()
