@@ -53,7 +53,7 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - Gate-source or drain-source voltage above 3.3 V at a 3.6 V supply.
      - serious
      - The gain input stage is referenced to the common-mode midpoint of Rg and stays within 3.3 V while the common mode is above about 1 V.
-     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` from the stress bench over every hv MOS device. They are unmet during the input-at-vss fault (3.84 V and 3.66 V at fast) and are on ``signoff/pending``.
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` from the stress bench over every hv MOS device. They are unmet while an input is held at a rail: 3.83 V gate to drain on a vfn sense device with the input at vss, and 3.60 V drain to source on an output-follower NMOS with the input at vdd, both at fast. Both rows are on ``signoff/pending``.
      - open
    * - DR8
      - The offset budget left out the 10 % area spread of each npn13G2.

@@ -88,7 +88,7 @@ def channel(corner, out):
     axes[1].legend()
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title(f"channel, gain 4, 1 mV at 10 Hz, 150 mV offset, {corner}")
+    axes[0].set_title(f"gain 4, 1 mV at 10 Hz, 150 mV offset, {corner}")
     figure.tight_layout()
     figure.savefig(out / "channel.png", dpi=90)
 
