@@ -226,10 +226,10 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     except KeyError as missing:
         print(f"stability: {missing} is not set", file=sys.stderr)
         return 1
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(pdk, folder / ".spiceinit")
     for extra in ("patient.inc", "references.inc"):
         (folder / "benches").mkdir(exist_ok=True)

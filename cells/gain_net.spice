@@ -56,4 +56,12 @@ xmpu up_mid gain_high vdd vdd sg13_hv_pmos w=0.5u l=4u    ; weak, up_mid stays n
 xmpc gate_p cm up_mid vdd sg13_hv_pmos w=8u l=0.4u        ; wide, small vgs at edge current
 xmnc gate_p cm down_mid vss sg13_hv_nmos w=8u l=0.45u     ; wide, small vgs at edge current
 xmnd down_mid gain_low vss vss sg13_hv_nmos w=0.5u l=4u   ; weak, down_mid stays near cm in edges
+
+* wire load estimates
+cwcm cm vss 30f                  ; midpoint across the array
+cwta tap_a vss 20f
+cwtb tap_b vss 20f
+cwgp gate_p vss 20f
+cwgl gain_low vss 10f
+cwgh gain_high vss 10f
 .ends gain_net

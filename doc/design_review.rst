@@ -35,7 +35,7 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - A 1 kHz right-leg crossover gives 1.17 ms start-up at slow.
      - serious
      - The integrator uses two 10 MOhm rhigh legs and 15.5 pF, with a class-AB OTA output.
-     - Rows ``rld_phase_margin`` (rld bench) and ``startup`` at the three corners.
+     - Rows ``rld_crossover`` (1.3 to 3.2 kHz), ``rld_phase_margin`` (rld bench) and ``startup`` at the three corners.
      - covered
    * - DR5
      - IQ moves three-fold at fs, 0 C, wcs.

@@ -28,20 +28,24 @@ def response(folder, name):
     return np.real(plot["frequency"]), plot["vout"]
 
 
+def finish(figure, axis, title, path):
+    axis.set_xlabel("frequency (Hz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def bandwidth(corner, out):
     folder = run_folder("bandwidth", corner)
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for name, label in (("bw_g2.raw", "gain 2"), ("bw_g4.raw", "gain 4")):
         freq, h = response(folder, name)
         axis.semilogx(freq, 20 * np.log10(np.abs(h)), label=label)
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential gain (dB)")
     axis.set_ylim(-20, 20)
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    axis.set_title(f"closed-loop response, {corner}")
-    figure.tight_layout()
-    figure.savefig(out / "bandwidth.png", dpi=90)
+    finish(figure, axis, f"closed-loop response, {corner}", out / "bandwidth.png")
 
 
 def noise(corner, out):
@@ -52,12 +56,8 @@ def noise(corner, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.loglog(freq, density * 1e9)
     axis.axvspan(0.5, 150, alpha=0.1)
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/sqrt(Hz))")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"input-referred noise, gain 4, {corner}")
-    figure.tight_layout()
-    figure.savefig(out / "noise.png", dpi=90)
+    finish(figure, axis, f"input-referred noise, gain 4, {corner}", out / "noise.png")
 
 
 def cmrr(corner, out):
@@ -66,12 +66,8 @@ def cmrr(corner, out):
     _, h_cm = response(folder, "cmrr_cm.raw")
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.semilogx(freq, 20 * np.log10(np.abs(h_dm) / np.abs(h_cm)))
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("CMRR (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"CMRR without mismatch, gain 4, {corner}")
-    figure.tight_layout()
-    figure.savefig(out / "cmrr.png", dpi=90)
+    finish(figure, axis, f"CMRR without mismatch, gain 4, {corner}", out / "cmrr.png")
 
 
 def channel(corner, out):

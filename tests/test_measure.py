@@ -13,7 +13,8 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 sys.path.insert(0, str(REPO))
 
-import measure  # noqa: E402
+import measure
+from postrun import run_post  # noqa: E402
 from measure import RawError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -63,22 +64,6 @@ def loop_closed_form(gain, poles):
     phase = -sum(math.degrees(math.atan(fc / fp)) for fp in corners)
     margin = (180.0 + phase + 180.0) % 360.0 - 180.0
     return margin, fc
-
-
-def run_post(name, folder):
-    env = dict(os.environ, PYTHONPATH=str(REPO))
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", "measure", name], cwd=REPO, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match or "=" not in line, f"stray line on stdout: {line!r}"
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
 
 
 def post_figures(name, folder):

@@ -12,6 +12,7 @@ CASES = REPO / "tests" / "cases"
 sys.path.insert(0, str(REPO))
 
 from measure.netlist import NetlistError, read_deck  # noqa: E402
+from postrun import run_post as run_stress_post  # noqa: E402
 from measure.stress import mos_devices  # noqa: E402
 
 # in stress_run.sp, tap = 0.75 v(nb) and mid = (v(na) + v(nc)) / 2, so
@@ -34,15 +35,7 @@ WRITE_SOME = "write stress.raw na nb nc nd xdut.tap\n"
 # helpers
 
 def run_post(folder):
-    env = dict(os.environ, PYTHONPATH=str(REPO), SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "measure", "stress"], cwd=REPO, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match or "=" not in line, f"stray line on stdout: {line!r}"
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    result, figures = run_stress_post("stress", folder)
     assert all("=" not in line for line in result.stderr.splitlines())
     return result, figures
 

@@ -24,7 +24,7 @@ These figures come from the sign-off run `signoff run signoff/turmic.toml` on th
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Supply current | at most 30 uA | 19.4 uA | typ | met, schematic |
-| CMRR, 50 Hz, gain 4 | at least 80 dB | 190.6 dB | slow | met, schematic |
+| CMRR, 50 Hz, gain 4 | at least 80 dB | 185.8 dB | fast | met, schematic |
 | CMRR, mismatch run | at least 80 dB | 94.3 dB | typ, sample 26 | met, schematic |
 | Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 8.12 uVrms | fast | missed, pending |
 | Bandwidth, gain 2 | at least 20 kHz | 44.4 kHz | slow | met, schematic |
@@ -39,7 +39,7 @@ These figures come from the sign-off run `signoff run signoff/turmic.toml` on th
 | Rail loop phase margin | at least 45 deg | 56.0 deg | fast | met, schematic |
 | Right-leg OTA phase margin | at least 45 deg | 77.6 deg | slow | met, schematic |
 | Start-up | at most 1000 us | 577 us | slow | met, schematic |
-| CMRR stretch | at least 95 dB | 190.6 dB | slow | met, schematic |
+| CMRR stretch | at least 95 dB | 185.8 dB | fast | met, schematic |
 | Bandwidth match stretch | 0.9 to 1.1 | 0.714 | fast | missed, gates nothing |
 
 The project adds its own rows from the design review, each at the three corners:
@@ -53,6 +53,7 @@ The project adds its own rows from the design review, each at the three corners:
 | Q3 collector-emitter, faults | at most 1.4 V | 1.29 V | slow | met, schematic |
 | hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.83 V | fast | missed, pending |
 | hv MOS drain-source voltage | at most 3.3 V | 3.60 V | fast | missed, pending |
+| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | met, schematic |
 | Recovery after faults | at most 10 mV | 0.16 mV | slow | met, schematic |
 | Output-pair current, least | at least 0.25 uA | 0.337 uA | slow | met, schematic |
 | Output-pair current, largest | at most 1.0 uA | 0.364 uA | fast | met, schematic |

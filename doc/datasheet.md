@@ -2,7 +2,7 @@
 
 Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4.
 
-Every figure on this page is from the schematic (transistors, kit resistors and capacitors, estimated wire loads). None is from an extracted layout, because the core is not drawn yet. The figures come from the sign-off run named in the README, `signoff run signoff/turmic.toml`, at the three locked corners. The curves come from `make sim CORNER=typ`.
+Every figure on this page is from the schematic (transistors, kit resistors and capacitors, estimated wire loads). None is from an extracted layout, because the core is not drawn yet. The figures come from the sign-off run named in the README, `signoff run signoff/turmic.toml`, at the three locked corners. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ`.
 
 ## Pins
 
