@@ -1,11 +1,3 @@
-"""Loop gains of every feedback loop in the channel, by double injection.
-
-Each loop is broken at one net inside a copy of the netlist: the devices named
-for the break move to a new net, and a 0 V source with a current source at its
-load side joins the two halves, so the operating point is unchanged. One AC run
-injects voltage and one injects current; t = (tv ti - 1) / (tv + ti + 2).
-"""
-
 import os
 import re
 import shutil
@@ -19,6 +11,9 @@ CORE = [("channel", "xcore")]
 CFOA_A = CORE + [("core", "xa")]
 CFOA_B = CORE + [("core", "xb")]
 RLD = [("channel", "xrld")]
+
+# each loop is broken inside a copy of the netlist: the named devices move to a
+# new net, joined to the old one by a 0 v source, so the operating point stays
 
 # loop name, instance path down to the block, block, net, devices moved to the
 # new net, the side that drives the loop, gain pin
@@ -181,6 +176,7 @@ def deck(loop, header, netlist, blocks):
         f"iprobe 0 {load} dc 0 ac 0",
         ".control",
         "set num_threads=1",
+        "* voltage and current injection, combined as t = (tv ti - 1) / (tv + ti + 2)",
         "ac dec 20 10 100meg",
         f"let tv = -v({drive})/v({load})",
         "alter vprobe acmag=0",
