@@ -1,6 +1,4 @@
 import math
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +11,7 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 sys.path.insert(0, str(REPO))
 
-import measure
+import measure  # noqa: E402
 from postrun import run_post  # noqa: E402
 from measure import RawError  # noqa: E402
 
