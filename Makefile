@@ -1,11 +1,13 @@
 CORNER ?= typ
 CONFIG := signoff/turmic.toml
 PYTHON_EXE ?= python3
+GDS := build/layout/core.gds
+NETLIST := build/layout/core.spice
 SIM_BENCHES := bandwidth noise cmrr channel
 
 .PHONY: sim test rules signoff crossings layout pending clean
 
-sim:
+sim: $(NETLIST)
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -14,17 +16,24 @@ sim:
 test:
 	python3 -m pytest -q tests
 
-rules:
-	python3 layout/rules.py build/layout/core.gds
+$(GDS): layout/core.py cells/core.spice cells/cfoa.spice cells/gain_net.spice
+	$(PYTHON_EXE) layout/core.py
 
-signoff:
+$(NETLIST): $(GDS) layout/extracted.py
+	$(PYTHON_EXE) layout/extracted.py
+
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+signoff: $(NETLIST)
 	signoff run $(CONFIG)
 
-crossings:
+crossings: $(NETLIST)
 	python3 scripts/crossings.py
 
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/extracted.py
 	$(PYTHON_EXE) layout/render.py
 	signoff run signoff/core.toml
 

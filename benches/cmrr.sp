@@ -20,6 +20,8 @@ xeln en inn electrode
 rprot rld rle 100k
 xelr body rle electrode
 
+
+.nodeset v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 .control
 set num_threads=1
 save v(outp) v(outn)

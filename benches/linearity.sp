@@ -14,7 +14,7 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 xpatient inp inn rld body patient vos={vos} vac=1
 
-.nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5
+.nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5 v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 
 .control
 set num_threads=1

@@ -15,6 +15,8 @@ vdiff inp inn dc 0 ac 1
 rprot rld rle 100k
 xelr inn rle electrode
 
+
+.nodeset v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 .control
 set num_threads=1
 noise v(outp,outn) vdiff dec 20 0.2 500

@@ -15,6 +15,8 @@ rshort inp inn 1
 rprot rld rle 100k
 xelr inp rle electrode
 
+
+.nodeset v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 .control
 set num_threads=1
 op

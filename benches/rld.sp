@@ -15,7 +15,7 @@ iprobe 0 rlx dc 0 ac 0
 xpatient inp inn rlx body patient
 
 * t = (tv ti - 1)/(tv + ti + 2) from the two injections
-.nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5
+.nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5 v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 
 .control
 set num_threads=1

@@ -29,6 +29,29 @@ LOOPS = [
     ("ota", RLD, "rld", "rld", ["xci1", "xci2"], "stay", "vdd"),
 ]
 
+# the same loops in the drawn core, whose extracted netlist is flat and numbers its
+# devices: the output loops move every transistor pin on the output, which only the
+# output followers touch, and the rail loops move the gates on gpp and gpn, which
+# only the pass and copy devices have
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# the extracted q3 instances carry the kit's self-heating, and the operating point
+# then needs a guess at the rails and z nodes
+DRAWN_GUESS = "".join(f" v(xdut.xcore.{amplifier}_{net})={volts}" for amplifier in ("xa", "xb")
+                      for net, volts in (("vfp", 2.4), ("vfn", 0.6), ("z", 1.5))) \
+    + " v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5"
+LOOPS_FLAT = [
+    ("cfoa_a_g4", CORE, "core", "outp", "pins", "moved", "vdd"),
+    ("cfoa_b_g4", CORE, "core", "outn", "pins", "moved", "vdd"),
+    ("cfoa_a_g2", CORE, "core", "outp", "pins", "moved", "0"),
+    ("cfoa_b_g2", CORE, "core", "outn", "pins", "moved", "0"),
+    ("rail_a_p", CORE, "core", "xa_gpp", "gates", "stay", "vdd"),
+    ("rail_a_n", CORE, "core", "xa_gpn", "gates", "stay", "vdd"),
+    ("rail_b_p", CORE, "core", "xb_gpp", "gates", "stay", "vdd"),
+    ("rail_b_n", CORE, "core", "xb_gpn", "gates", "stay", "vdd"),
+    ("ota", RLD, "rld", "rld", ["xci1", "xci2"], "stay", "vdd"),
+]
+
 
 class StabilityError(Exception):
     pass
@@ -80,7 +103,7 @@ def break_net(block, name, net, devices, new_name, is_port):
         head = words[0].lower()
         if head == ".subckt":
             out.append(" ".join([".subckt", new_name] + words[2:] + extra))
-        elif head in devices:
+        elif isinstance(devices, list) and head in devices:
             words, nodes = instance_nodes(line)
             hits = [index for index in nodes if words[index].lower() == net]
             if not hits:
@@ -89,12 +112,29 @@ def break_net(block, name, net, devices, new_name, is_port):
                 words[index] = moved
             found.add(head)
             out.append(" ".join(words))
+        elif isinstance(devices, str) and words[0][0].lower() == "x" and is_mos(words):
+            words, nodes = instance_nodes(line)
+            pins = nodes[1:2] if devices == "gates" else nodes
+            hits = [index for index in pins if words[index].lower() == net]
+            for index in hits:
+                words[index] = moved
+            if hits:
+                found.add(head)
+            out.append(" ".join(words))
         else:
             out.append(line)
+    if isinstance(devices, str):
+        if not found:
+            raise StabilityError(f"{name} has no transistor {devices} on {net}")
+        return out
     missing = set(devices) - found
     if missing:
         raise StabilityError(f"{name} has no device {', '.join(sorted(missing))}")
     return out
+
+
+def is_mos(words):
+    return any(word.lower() in MOS for word in words)
 
 
 def lift(block, instance, new_child, new_name, ports):
@@ -149,7 +189,7 @@ def broken_channel(blocks, loop, top_nodes):
     return lines, child, ports, drive, load
 
 
-def deck(loop, header, netlist, blocks):
+def deck(loop, header, netlist, blocks, drawn):
     name, path, block, net, devices, side, gain = loop
     top_nodes = "vdd 0 inp inn outp outn gain vref iref rld".split()
     lines, top, ports, drive, load = broken_channel(blocks, loop, top_nodes)
@@ -157,7 +197,7 @@ def deck(loop, header, netlist, blocks):
         f"* loop gain of {name}",
         f".include {header}",
         f".include {netlist}",
-        *blocks["core"],
+        *([] if drawn else blocks["core"]),
         *blocks["channel"],
         *lines,
         ".include benches/patient.inc",
@@ -171,7 +211,7 @@ def deck(loop, header, netlist, blocks):
     ]
     body += ["xpatient inp inn rld body patient"]
     body += [
-        ".nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5",
+        ".nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5" + (DRAWN_GUESS if drawn else ""),
         f"vprobe {drive} {load} dc 0 ac 1",
         f"iprobe 0 {load} dc 0 ac 0",
         ".control",
@@ -230,12 +270,16 @@ def main():
     for extra in ("patient.inc", "references.inc"):
         (folder / "benches").mkdir(exist_ok=True)
         shutil.copy(ROOT / "benches" / extra, folder / "benches" / extra)
+    # the core is in the netlist once drawn, and from cells/ before
     blocks = subckts(Path(netlist).read_text())
-    for top in ("core", "channel"):
+    drawn = "core" in blocks
+    tops = ("channel",) if drawn else ("core", "channel")
+    for top in tops:
         blocks.update(subckts((ROOT / "cells" / f"{top}.spice").read_text()))
+    loops = LOOPS if "cfoa" in blocks else LOOPS_FLAT
     try:
-        for loop in LOOPS:
-            run(folder, loop[0], deck(loop, header, netlist, blocks))
+        for loop in loops:
+            run(folder, loop[0], deck(loop, header, netlist, blocks, drawn))
     except StabilityError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

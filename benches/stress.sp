@@ -1,17 +1,27 @@
 * device stress through start-up, gain toggling, a lead off and an input at either rail
 .include cells/core.spice
-.include cells/channel.spice
+.include cells/bias.spice
+.include cells/rld.spice
 .include benches/patient.inc
 
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vref vrefs 0 dc 1.5 pwl(0 0 10u 1.5)
+* a 2 us supply ramp, five times the start-up bench's, is the harder case for q3
+vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+vref vrefs 0 dc 1.5 pwl(0 0 2u 1.5)
 rvref vrefs vref 10k
-iiref 0 iref dc 1u pwl(0 0 10u 1u)
+iiref 0 iref dc 1u pwl(0 0 2u 1u)
 riref iref 0 1g
 criref iref 0 0.5p
-vgain gains 0 dc {vdd} pwl(0 0 10u {vdd} 2m {vdd} 2.001m 0 2.5m 0 2.501m {vdd})
+vgain gains 0 dc {vdd} pwl(0 0 2u {vdd} 2m {vdd} 2.001m 0 2.5m 0 2.501m {vdd})
 rgain gains gain 1k
-xdut vdd 0 inp inn outp outn gain vref iref rld channel
+* the channel's blocks at the top level, so that probes reach the drawn core's nets
+xcore vdd 0 inp inn outp outn gain iba ibb i2a i2b core
+xbias vdd 0 iref iba ibb ibr i2a i2b bias
+xrld vdd 0 outp outn vref rld ibr rld
+cwba iba 0 50f
+cwbb ibb 0 50f
+cwbr ibr 0 50f
+cw2a i2a 0 50f
+cw2b i2b 0 50f
 cloadp outp 0 10p
 cloadn outn 0 10p
 
@@ -38,11 +48,29 @@ vtolow tolow 0 dc 0 pwl(0 0 6m 0 6.1m 1 6.5m 1 6.6m 0)
 set num_threads=1
 tran 1u 25m 0 5u uic
 write stress.raw
-let vcea = v(xdut.xcore.xa.vfp)-v(xdut.xcore.vna)
-let vceb = v(xdut.xcore.xb.vfp)-v(xdut.xcore.vnb)
+let vcea = v(xcore.xa.vfp)-v(xcore.vna)
+let vceb = v(xcore.xb.vfp)-v(xcore.vnb)
 meas tran vcea_max max vcea
 meas tran vceb_max max vceb
 let q3_vce_max = (vcea_max+vceb_max+abs(vcea_max-vceb_max))/2
+* emitter-base reverse: q3 and both clamp diodes of each amplifier
+let eb = v(xcore.vna)-v(xcore.xa.b1)
+meas tran eb1 max eb
+let eb = v(xcore.vnb)-v(xcore.xb.b1)
+meas tran eb2 max eb
+let eb = v(xcore.xa.cl)-v(xcore.xa.vfp)
+meas tran eb3 max eb
+let eb = v(xcore.xb.cl)-v(xcore.xb.vfp)
+meas tran eb4 max eb
+let eb = v(xcore.vna)-v(xcore.xa.cl)
+meas tran eb5 max eb
+let eb = v(xcore.vnb)-v(xcore.xb.cl)
+meas tran eb6 max eb
+let eb12 = (eb1+eb2+abs(eb1-eb2))/2
+let eb34 = (eb3+eb4+abs(eb3-eb4))/2
+let eb56 = (eb5+eb6+abs(eb5-eb6))/2
+let eb14 = (eb12+eb34+abs(eb12-eb34))/2
+let veb_reverse_max = (eb14+eb56+abs(eb14-eb56))/2
 * recovery is judged against the settled state just before the first gain toggle
 meas tran outp_f find v(outp) at=1.9m
 meas tran outn_f find v(outn) at=1.9m
@@ -53,6 +81,6 @@ let r2 = abs(v(outn)[n-1]-outn_f)
 let r3 = abs(v(body)[n-1]-body_f)
 let r12 = (r1+r2+abs(r1-r2))/2
 let recovery_mv = 1000*(r12+r3+abs(r12-r3))/2
-print q3_vce_max recovery_mv
+print q3_vce_max recovery_mv veb_reverse_max
 .endc
 .end

@@ -33,14 +33,17 @@ xmoq px4 prq pqs vdd sg13_hv_pmos w=2.5u l=10u    ; 0.125u, one q3 instance's sh
 xroq vdd pqs vss rhigh w=0.5u l=440u b=0
 xmoqc qr prp px4 vdd sg13_hv_pmos w=2.5u l=2u
 xqr qr qr vss vss npn13G2 selft=0                  ; selft off: uW dissipation heats by mK
-xmr2 r2d qr r2m vss sg13_hv_nmos w=10u l=10u       ; same size and stack as m2
-xmr2s r2m qr vss vss sg13_hv_nmos w=10u l=10u
+xmr2 r2d qr r2m vss sg13_hv_nmos w=20u l=20u       ; same size and stack as m2
+xmr2s r2m qr vss vss sg13_hv_nmos w=20u l=20u
 xrr2 r2q r2d vss rhigh w=0.5u l=110u b=0
 xmr2pc r2q r2d r2x vdd sg13_hv_pmos w=10u l=2u
-xmr2p r2x r2q vdd vdd sg13_hv_pmos w=10u l=10u
-xmo2a px5 r2q vdd vdd sg13_hv_pmos w=10u l=10u
+xmr2p r2x r2q r2p vdd sg13_hv_pmos w=10u l=10u
+xrr2p vdd r2p vss rhigh w=0.5u l=440u b=0         ; degeneration for flicker noise of the m2 replica outputs
+xmo2a px5 r2q p2a vdd sg13_hv_pmos w=10u l=10u
+xro2a vdd p2a vss rhigh w=0.5u l=440u b=0
 xmo2ac i2a r2d px5 vdd sg13_hv_pmos w=10u l=2u
-xmo2b px6 r2q vdd vdd sg13_hv_pmos w=10u l=10u
+xmo2b px6 r2q p2b vdd sg13_hv_pmos w=10u l=10u
+xro2b vdd p2b vss rhigh w=0.5u l=440u b=0
 xmo2bc i2b r2d px6 vdd sg13_hv_pmos w=10u l=2u
 
 * wire load estimates

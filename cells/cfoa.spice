@@ -9,7 +9,7 @@ xmnb nbx nbq nbs vss sg13_hv_nmos w=5u l=10u      ; two 0.25u units, long for ma
 xrnbs nbs vss vss rhigh w=0.5u l=110u b=0          ; 0.15 V degeneration on every mirror unit
 
 * n mirror outputs
-xmisp nx1 nbq ns1 vss sg13_hv_nmos w=2.5u l=10u   ; vfp sense current 0.25u
+xmisp nx1 nbq ns1 vss sg13_hv_nmos w=5u l=20u   ; vfp sense current 0.25u
 xrisp ns1 vss vss rhigh w=0.5u l=440u b=0          ; 0.3 V, the sense currents reach the z node
 xmispc nsp ib nx1 vss sg13_hv_nmos w=2.5u l=2u
 xmilsn nx2 nbq ns2 vss sg13_hv_nmos w=10u l=10u   ; vfn level shift 1u, drives the pass and copy gates
@@ -18,7 +18,10 @@ xmilsnc gpn ib nx2 vss sg13_hv_nmos w=10u l=2u
 xmipr nx3 nbq ns3 vss sg13_hv_nmos w=5u l=10u     ; p reference 0.5u
 xripr ns3 vss vss rhigh w=0.5u l=110u b=0
 xmiprc pbp ib nx3 vss sg13_hv_nmos w=5u l=2u
-xmioc oc nbq vss vss sg13_hv_nmos w=1u l=10u     ; output driver, about 0.5u without degeneration
+xmoap px7 nbq ns7 vss sg13_hv_nmos w=5u l=20u    ; 0.25u into the oa source's reference
+xroap ns7 vss vss rhigh w=0.5u l=440u b=0
+xmoapc oar ib px7 vss sg13_hv_nmos w=2.5u l=2u
+xmioc oc ocr vss vss sg13_hv_nmos w=40u l=2u ng=4  ; oc source 0.5u, weak inversion for headroom at low outputs
 
 * p reference, 0.5u pulled from pbp
 xrpb pbq pbp vss rhigh w=0.5u l=110u b=0
@@ -33,17 +36,22 @@ xmisnc nsn pbp px1 vdd sg13_hv_pmos w=5u l=2u
 xmilsp px2 pbq ps2 vdd sg13_hv_pmos w=20u l=10u ng=2 ; vfp level shift 1u, drives the pass and copy gates
 xrilsp vdd ps2 vss rhigh w=0.5u l=55u b=0
 xmilspc gpp pbp px2 vdd sg13_hv_pmos w=20u l=2u ng=2
-xmioa oa pbq vdd vdd sg13_hv_pmos w=2u l=10u      ; output driver, about 0.5u without degeneration
+xmocp px8 pbq ps8 vdd sg13_hv_pmos w=5u l=10u    ; 0.25u into the oc source's reference
+xrocp vdd ps8 vss rhigh w=0.5u l=440u b=0
+xmocpc ocr pbp px8 vdd sg13_hv_pmos w=5u l=2u
+xmocd ocr ocr vss vss sg13_hv_nmos w=20u l=2u ng=2    ; oc source reference
+xmoad oar oar vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ; oa source reference
+xmioa oa oar vdd vdd sg13_hv_pmos w=80u l=2u ng=8  ; oa source 0.5u, weak inversion for headroom at high outputs
 
 * replica current for the m2 sink, from i2
 xrq i2 nqq vss rhigh w=0.5u l=110u b=0
 xmqc nqq i2 nqx vss sg13_hv_nmos w=5u l=2u
-xmq nqx nqq nqs vss sg13_hv_nmos w=5u l=10u
+xmq nqx nqq nqs vss sg13_hv_nmos w=10u l=20u
 xrqs nqs vss vss rhigh w=0.5u l=110u b=0
-xmi2 nx4 nqq ns4 vss sg13_hv_nmos w=5u l=10u      ; m2 sink, 1:1 with i2
+xmi2 nx4 nqq ns4 vss sg13_hv_nmos w=10u l=20u      ; m2 sink, 1:1 with i2
 xri2 ns4 vss vss rhigh w=0.5u l=110u b=0
 xmi2c g4 i2 nx4 vss sg13_hv_nmos w=5u l=2u
-xmiqp nx5 nqq ns5 vss sg13_hv_nmos w=5u l=10u     ; pulls the balancing reference
+xmiqp nx5 nqq ns5 vss sg13_hv_nmos w=10u l=20u     ; pulls the balancing reference
 xriqp ns5 vss vss rhigh w=0.5u l=110u b=0
 xmiqpc pqp i2 nx5 vss sg13_hv_nmos w=5u l=2u
 xrpq pqq pqp vss rhigh w=0.5u l=110u b=0
@@ -55,24 +63,30 @@ xribal vdd ps3 vss rhigh w=0.5u l=110u b=0
 xmibalc vfn pqp px3 vdd sg13_hv_pmos w=10u l=2u
 
 * diamond buffer
-xmb1 b1 vp b1x vfp sg13_hv_pmos w=10u l=10u       ; m1 bias, mirrors the vfp sense device
-xmb1s b1x vp vfp vfp sg13_hv_pmos w=10u l=10u      ; stacked, 200 um2 at the sense density
-xm1 vfn vp b1 b1 sg13_hv_pmos w=40u l=10u ng=4    ; 400 um2 for flicker noise
+xmb1 b1 vp b1x vfp sg13_hv_pmos w=20u l=20u       ; m1 bias, mirrors the vfp sense device
+xmb1s b1x vp vfp vfp sg13_hv_pmos w=20u l=20u      ; stacked, 800 um2 at the sense density for flicker noise
+xm1 vfn vp b1 b1 sg13_hv_pmos w=56u l=14u ng=4    ; 784 um2 for flicker noise, W/L 4 keeps IQ at slow
 xq3a vfp b1 vn vss npn13G2 selft=0                ; four instances for independent mismatch
 xq3b vfp b1 vn vss npn13G2 selft=0                ; selft off: uW dissipation heats by mK
 xq3c vfp b1 vn vss npn13G2 selft=0
 xq3d vfp b1 vn vss npn13G2 selft=0
-xm2 vfp vp m2x g4 sg13_hv_nmos w=10u l=10u        ; isolated well, vgs matches q3 vbe via the replica
-xm2s m2x vp g4 g4 sg13_hv_nmos w=10u l=10u        ; stacked, 200 um2
+xm2 vfp vp m2x g4 sg13_hv_nmos w=20u l=20u        ; isolated well, vgs matches q3 vbe via the replica
+xm2s m2x vp g4 g4 sg13_hv_nmos w=20u l=20u        ; stacked, 800 um2 for flicker noise
 xm4 vfn g4 vn vn sg13_hv_pmos w=80u l=10u ng=8    ; twice m1, iq = 2 * i1
 
 * q3 clamp, two vbe from vfp to vn
-xqc1 vfp vfp cl vss npn13G2 selft=0
-xqc2 cl cl vn vss npn13G2 selft=0
+xqc1a vfp vfp cl vss npn13G2 selft=0                ; four in parallel, 65 mV lower at 0 C for q3 at start-up
+xqc1b vfp vfp cl vss npn13G2 selft=0
+xqc1c vfp vfp cl vss npn13G2 selft=0
+xqc1d vfp vfp cl vss npn13G2 selft=0
+xqc2a cl cl vn vss npn13G2 selft=0
+xqc2b cl cl vn vss npn13G2 selft=0
+xqc2c cl cl vn vss npn13G2 selft=0
+xqc2d cl cl vn vss npn13G2 selft=0
 
 * vfp rail loop
-xmsp nsp vp spx vfp sg13_hv_pmos w=10u l=10u      ; sense, vf about 0.9 V at 0.25u
-xmsps spx vp vfp vfp sg13_hv_pmos w=10u l=10u
+xmsp nsp vp spx vfp sg13_hv_pmos w=20u l=20u      ; sense, vf about 0.9 V at 0.25u
+xmsps spx vp vfp vfp sg13_hv_pmos w=20u l=20u
 xmlsp vss nsp gpp gpp sg13_hv_pmos w=2u l=10u     ; level shift, one more vsg
 xrpp vdd spp vss rppd w=0.5u l=154u b=0           ; 80k degeneration
 xmpp vfp gpp spp vdd sg13_hv_pmos w=80u l=10u ng=8 ; pass, 800 um2 for flicker noise
@@ -83,9 +97,9 @@ xmcpc z dp zcp zcp sg13_hv_pmos w=14u l=10u       ; floating cascode, holds copy
 * vfn rail loop
 xmsn nsn vp vfn vfn sg13_hv_nmos w=1u l=10u       ; sense, isolated well
 xmlsn vdd nsn gpn gpn sg13_hv_nmos w=2u l=10u     ; level shift
-xrpn spn vss vss rppd w=0.5u l=192u b=0
+xrpn spn vss vss rppd w=0.5u l=288u b=0
 xmpn vfn gpn spn vss sg13_hv_nmos w=40u l=10u ng=4 ; pass, 400 um2
-xrcn scn vss vss rppd w=0.5u l=192u b=0
+xrcn scn vss vss rppd w=0.5u l=288u b=0
 xmcn zcn gpn scn vss sg13_hv_nmos w=40u l=10u ng=4 ; copy of the pass device
 xmcnc z dn zcn zcn sg13_hv_nmos w=5.6u l=10u      ; floating cascode, isolated well
 
@@ -101,14 +115,17 @@ xmdnis dnx vp vfp vfp sg13_hv_pmos w=3u l=10u
 
 * rail loop compensation and bootstrap
 xrzp nsp ccp vss rppd w=0.5u l=96u b=0            ; 50k zero near the crossover
-xccp ccp vss cap_cmim w=58u l=58u                 ; 5 pF dominant pole
+xccp ccp vss cap_cmim w=70u l=70u                 ; 7 pF dominant pole, margin for the slower z loop
 xrzn nsn ccn vss rppd w=0.5u l=96u b=0
-xccn ccn vss cap_cmim w=100u l=100u               ; 15 pF, the vfn loop has three times the gain
+xccn1 ccn vss cap_cmim w=71u l=71u                ; 15 pF in two units, the vfn loop has three times the gain
+xccn2 ccn vss cap_cmim w=71u l=71u
 xcbp vfp vp cap_cmim w=26u l=26u                  ; rails follow vp above the loop bandwidth
 xcbn vp vfn cap_cmim w=26u l=26u
 
 * z node
-xcz z vss cap_cmim w=92u l=92u                    ; about 13 pF, keeps the current-feedback loop below the rail loops
+xcz1 z vss cap_cmim w=68u l=68u                   ; 21 pF in three units (MIM.g), keeps the current-feedback
+xcz2 z vss cap_cmim w=68u l=68u                   ; loop below the rail loops with Rf at 150 k
+xcz3 z vss cap_cmim w=68u l=68u
 
 * class-ab output follower
 xmpo1 vss z oa oa sg13_hv_pmos w=2u l=2u
@@ -116,18 +133,4 @@ xmno1 vdd z oc oc sg13_hv_nmos w=1u l=2u
 xmno2 vdd oa out out sg13_hv_nmos w=4u l=2u ng=4  ; 4x no1, 1u quiescent
 xmpo2 vss oc out out sg13_hv_pmos w=8u l=2u ng=4  ; 4x po1
 
-* wire load estimates
-cwz z vss 50f
-cwn vn vss 30f
-cwo out vss 30f
-cwp vfp vss 20f
-cwf vfn vss 20f
-cwb b1 vss 10f
-cwg g4 vss 10f
-cws nsp vss 10f
-cwt nsn vss 10f
-cwa gpp vss 10f
-cwc gpn vss 10f
-cwd dp vss 10f
-cwe dn vss 10f
 .ends cfoa

@@ -1,7 +1,7 @@
 Design review of the Turmic channel
 ===================================
 
-The plan was reviewed before design work, by reading and hand calculation, against the specification and the kit's models. The table lists each finding (DR1 to DR15), with its failing case and severity. It also gives the fix that is now in the circuit and the bench, row or run that covers the finding. A later case about the start-up row is listed as SR1. Rows named here are rows of ``signoff/turmic.toml``, and figures come from ``signoff run signoff/turmic.toml`` on the schematic (see the README for the run). Findings that no bench covers yet are on ``signoff/pending`` with their reason.
+The plan was reviewed before design work, by reading and hand calculation, against the specification and the kit's models. The first table lists each finding (DR1 to DR15), with its failing case and severity. It also gives the fix that is now in the circuit and the bench, row or run that covers the finding. A later case about the start-up row is listed as SR1. Rows named here are rows of ``signoff/turmic.toml``, and figures come from ``signoff run signoff/turmic.toml`` with the drawn core extracted (see the README for the run). Findings that no bench covers yet are on ``signoff/pending`` with their reason.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - A substrate NMOS output follower at slow, 3.0 V, 0 C cannot reach 1.80 V.
      - serious
      - Every NMOS whose source follows the input or the output has its body on its own source (isolated p-well).
-     - Row ``offset_linearity`` at slow prints ``out_max`` and ``out_min``. The DC sweep of the output from 1.08 to 1.92 V with each source's margin is not built.
-     - partly covered
+     - Row ``offset_linearity`` at slow prints ``out_max`` and ``out_min``. Row ``output_source_margin`` (sweep bench) sweeps both outputs from 1.08 to 1.92 V at gain 2 and holds vds - vdsat of the sources that feed the output followers to at least 50 mV at the three corners. The first cut's sources left saturation by 0.21 V at slow, so they now run in weak inversion from references of their own (0.096 V at slow).
+     - covered
    * - DR4
      - A 1 kHz right-leg crossover gives 1.17 ms start-up at slow.
      - serious
@@ -41,19 +41,19 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - IQ moves three-fold at fs, 0 C, wcs.
      - serious
      - The replica in the bias block (one npn13G2 at IQ/4 driving a copy of M2) sets the M2 current so that Vgs(M2) = Vbe(Q3).
-     - Rows ``output_pair_current_low`` and ``output_pair_current_high`` (0.25 to 1.0 uA) at the three corners. The sf and fs crossings are on ``signoff/pending`` (crossings).
+     - Rows ``output_pair_current_low`` and ``output_pair_current_high`` (0.25 to 1.0 uA) at the three corners. The sf and fs crossings are recorded in doc/crossings.md.
      - covered at the corners
    * - DR6
      - The locked configuration runs no DRC or LVS on the drawn core.
      - serious
      - A configuration of kind analog for the core once it is drawn.
-     - Not built: ``signoff/pending`` (layout).
-     - open
+     - ``signoff/core.toml`` runs DRC, LVS and capacitance extraction of the drawn core at the three corners, with the core's own gain-4 bandwidth row and a planted layout fault.
+     - covered
    * - DR7
      - Gate-source or drain-source voltage above 3.3 V at a 3.6 V supply.
      - serious
      - The gain input stage is referenced to the common-mode midpoint of Rg and stays within 3.3 V while the common mode is above about 1 V.
-     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` from the stress bench over every hv MOS device. They are unmet while an input is held at a rail: 3.83 V gate to drain on a vfn sense device with the input at vss, and 3.60 V drain to source on an output-follower NMOS with the input at vdd, both at fast. Both rows are on ``signoff/pending``.
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` from the stress bench over every hv MOS device. They are unmet while an input is held at a rail: 3.82 V gate to drain on a vfn sense device with the input at vss, and 3.60 V drain to source on an output-follower NMOS with the input at vdd, both at fast. Both rows are on ``signoff/pending``.
      - open
    * - DR8
      - The offset budget left out the 10 % area spread of each npn13G2.
@@ -65,8 +65,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - Bandwidth margin at slow was about 1.1.
      - minor
      - Isolated-well output follower and a larger Cz, with the rail loops faster than the current-feedback loop.
-     - Rows ``bandwidth_gain2`` and ``bandwidth_gain4`` at the three corners, on the schematic. The extracted core is on ``signoff/pending`` (layout).
-     - covered on the schematic
+     - Rows ``bandwidth_gain2`` and ``bandwidth_gain4`` at the three corners, on the extracted core.
+     - covered
    * - DR10
      - A voltage source at the body overrides the closed right-leg loop.
      - minor
@@ -83,8 +83,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - The noise budget left out the follower bias sources.
      - minor
      - Degenerated mirrors, larger devices (see the note on noise and offset).
-     - Row ``noise``. Device contributions come from a .noise run with a summary per device, not part of CI.
-     - unmet at fast, pending
+     - Row ``noise`` on the extracted core (5.06 uVrms at fast). Device contributions come from a .noise run with a summary per device, not part of CI.
+     - covered
    * - DR13
      - +300 mV on one electrode puts inp and outp outside their ranges.
      - minor
@@ -94,9 +94,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
    * - DR14
      - Mismatch is simulated at the typical corner only.
      - minor
-     - A 30-sample CMRR run at slow and at fast.
-     - Not run yet: ``signoff/pending`` (crossings).
-     - open
+     - The locked rows ``cmrr_mismatch`` and ``offset`` run 30 samples at each of the three corners.
+     - covered
    * - DR15
      - Q3 sits at 0.72 V at fast, 70 C, and the sense Vgs is 0.95 V at slow.
      - minor
@@ -108,4 +107,84 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - serious
      - The final values come from a separate operating point at full supply, which must itself be a working point (body 1.25 to 1.75 V, outputs 1.08 to 1.92 V). Every trace must stay within 10 mV of it to the end of a 5 ms run, and a run that never settles reports 5000 us. The latch found on the way was fixed in the circuit.
      - Row ``startup`` at the three corners.
+     - covered
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and benches, and its sign-off run was repeated on a clean clone. A .noise run with contributions by device was made at the typical corner. Five findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV1
+     - Noise was 8.12 uVrms at fast against 8 uVrms. The pass and copy devices of the rails reach the input through Rf / G, and the follower chain maps its gate-referred flicker onto the input one for one.
+     - serious
+     - The gain network's units halved to 25 kOhm, larger follower-chain devices, degeneration of the bias block's M2 replica outputs (design note on noise and offset, attempts 4a to 4f).
+     - Row ``noise`` on the extracted core at the three corners: 5.06 uVrms at fast, 4.06 at slow.
+     - covered
+   * - RV2
+     - The CMRR stretch row read the exactly symmetric nominal netlist, and mismatch ran at typ only.
+     - serious
+     - The lock runs ``cmrr_mismatch``, ``offset`` and ``cmrr_stretch`` with 30 samples at each of the three corners.
+     - Those rows: 91.1 dB worst CMRR (slow, sample 27), which misses the 95 dB stretch, and 5.2 mV offset at 3 sigma (fast).
+     - covered, stretch missed
+   * - RV3
+     - 3.83 V gate to drain on the vfn sense device at fast while an input is held at vss, against the 3.3 V gate rating of the hv MOS.
+     - serious
+     - Three attempts with cascodes on the sense drains and the output followers are recorded in the note on gate oxide and drain stress. None meets the row, because every node that swings from rail to rail stresses a device, the right-leg output among them.
+     - Rows ``hv_gate_voltage`` (3.82 V) and ``hv_drain_voltage`` (3.60 V) at fast, both on ``signoff/pending`` with the analysis.
+     - open after three attempts
+   * - RV4
+     - No row held Q3's emitter-base reverse voltage against the 1.0 V minimum BVebo of npn13G2.
+     - minor
+     - A row from the stress bench over Q3 and both clamp diodes of each amplifier.
+     - Row ``q3_eb_reverse``: 0.32 V worst (typ).
+     - covered
+   * - RV5
+     - The README called the CMRR stretch met from the nominal netlist, and the datasheet's CMRR curve was the nominal one.
+     - minor
+     - The README takes the stretch figure from the mismatch run, and the CMRR curve shows the worst and the median mismatch sample at typ.
+     - The README table against the sign-off run that it names.
+     - covered
+
+Review of the smaller gain network
+----------------------------------
+
+Halving every unit of the gain network (Rf 150 kOhm, Rg 300 kOhm at gain 2), with Cz raised to 21 pF and the larger follower-chain devices, was reviewed before the layout against the specification and the architecture, by hand calculation and schematic runs at the corners and crossings. The output drive at full electrode offset, the transmission gate's on-resistance, the DC gain error, the network's thermal noise, the rails bench and the stress bench showed no fault. Three findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV6
+     - Q3 collector-emitter voltage at start-up reached 1.399 V at slow with the 10 us supply ramp, and 1.411 V with a 5 us or 2 us ramp. The larger M1 and its bias pair charge Q3's base late, while the lower Rf holds the inverting input near the still-low outputs, so the two-diode clamp sets the peak at 2 x 0.70 V at 0 C.
+     - serious
+     - Each clamp diode is four npn13G2 in parallel, which lowers the clamp by about 65 mV at 0 C. The stress bench ramps the supply in 2 us.
+     - Rows ``q3_vce_startup`` (1.355 V at slow, 10 us ramp) and ``q3_vce_faults`` (1.349 V at slow, 2 us ramp).
+     - covered
+   * - RV7
+     - At the slow_bcs crossing the gain-2 operating point failed, and the bandwidth bench read a dead channel as 2.2 Hz of bandwidth.
+     - minor
+     - The bandwidth post fails a run whose response at its lowest frequency is more than 5 % off the nominal gain, and the channel benches give the inverting inputs a nodeset.
+     - Test ``test_bandwidth_post_fails_on_the_wrong_gain``, and the bandwidth rows at the crossings (doc/crossings.md).
+     - covered
+   * - RV8
+     - The gain-4 bandwidth at slow fell from 34.3 to 28.2 kHz on the schematic, since the inverting-input term 1 + ri (2 / Rg + 1 / Rf) grows from 1.27 to 1.53, which leaves little margin to the 20 kHz limit after extraction.
+     - minor
+     - None in the circuit. The margin is measured on the extracted core.
+     - Row ``bandwidth_gain4`` on the extracted core: 26.95 kHz at slow.
      - covered

@@ -14,9 +14,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "m3pin": (30, 2), "via3": (49, 0), "m4": (50, 0),
+    "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25), "via3": (49, 0), "m4": (50, 0),
     "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
+
+# inner nets that benches probe, labelled so that the extracted netlist keeps their names
+PROBED = ["vfp", "vfn", "nsp", "nsn", "b1", "cl", "oa", "oc", "z"]
+PROBED_CORE = ["vna", "vnb"]
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd", "rhigh", "cap_cmim"}
 
@@ -409,6 +413,18 @@ def build(layout, top, rows, ports):
         top.shapes(layout.layer(*LAYERS["m3pin"])).insert(db.DText(net, db.DTrans(db.DVector(x, track))))
 
 
+    # probe labels on the first track of each inner net
+    probed = [f"{prefix}.{net}" for prefix in AMPLIFIER for net in PROBED] + PROBED_CORE
+    for net in probed:
+        found = sorted((index, track) for (index, name), track in tracks.items() if name == net)
+        if not found:
+            raise SystemExit(f"probed net {net} has no track")
+        index, track = found[0]
+        x = min(x for name, x, _ in row_pins[index] if name == net)
+        label = db.DText(net.replace(".", "_"), db.DTrans(db.DVector(x, track)))
+        top.shapes(layout.layer(*LAYERS["m3text"])).insert(label)
+
+
 def lay_out_row(entries, start, gap=DEVICE_GAP):
     row, x = [], start
     for block, mirrored in entries:
@@ -428,8 +444,8 @@ def write(layout, top, path):
 # placement, bottom row first; "name/k" is one of k parallel units, "~name" a dummy
 AMPLIFIER = ("xa", "xb")
 ROWS = [
-    ("cap", ["xccn", "xccp"], []),
-    ("cap", ["xcz", "xcbp", "xcbn"], []),
+    ("cap", ["xccn1", "xccn2", "xccp"], []),
+    ("cap", ["xcz1", "xcz2", "xcz3", "xcbp", "xcbn"], []),
     ("res", ["xrpp", "xrcp", "xrpn", "xrcn", "xrzp", "xrzn"],
      ["~xg.xrfa1",
       "xg.xrfa1", "xg.xrga1", "xg.xrsa1", "xg.xrfb1", "xg.xrgb1",
@@ -452,7 +468,7 @@ ROWS = [
     ("well", ["xmb1/2", "xmsp/2", "xmsp/2", "xmb1/2", "xmb1s/2", "xmsps/2", "xmsps/2", "xmb1s/2",
               "xm4", "xmlsp", "xmcpc", "xmdp", "xmdps", "xmdni", "xmdnis", "xmpo1", "xmpo2"],
      ["xa.xm1/2", "xb.xm1/2", "xb.xm1/2", "xa.xm1/2"]),
-    ("npn", ["~xq3a", "xq3a", "xq3b", "xq3c", "xq3d", "~xq3a", "xqc1", "xqc2"], []),
+    ("npn", ["~xq3a", "xq3a", "xq3b", "xq3c", "xq3d", "~xq3a", "xqc1a", "xqc1b", "xqc1c", "xqc1d", "xqc2a", "xqc2b", "xqc2c", "xqc2d"], []),
 ]
 MIDDLE_GAP = 6.0
 

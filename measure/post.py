@@ -17,7 +17,9 @@ stderr and exit status 1.
 
 Every AC vector must be complex.  In each bandwidth and CMRR file, vout is
 the differential output.  For bandwidth it is taken per 1 V of differential
-input.  The CMRR bench writes two files from the same sweep: cmrr_dm.raw
+input, and its lowest point must lie within 5 % of the nominal gain (2
+or 4), because a failed operating point can leave a dead channel or the
+other gain's plot behind.  The CMRR bench writes two files from the same sweep: cmrr_dm.raw
 holds the output per 1 V of differential input and cmrr_cm.raw the output
 per 1 V of common-mode input.  Both are read at 50 Hz, and gain_dm is the
 magnitude of the differential gain there.  Because ngspice writes a
@@ -46,6 +48,8 @@ from .stress import stress
 
 NOISE_BAND_HZ = (0.5, 150.0)
 CMRR_AT_HZ = 50.0
+BANDWIDTH_GAINS = {"bw_g2.raw": 2.0, "bw_g4.raw": 4.0}
+GAIN_TOLERANCE = 0.05
 STABILITY_GROUPS = ("cfoa", "rail", "ota")
 
 
@@ -76,8 +80,17 @@ def sweep(path, vector, complex_data=True):
 
 
 def bandwidth(folder):
-    f3db_g2 = figures.f3db_hz(*sweep(folder / "bw_g2.raw", "vout"))
-    f3db_g4 = figures.f3db_hz(*sweep(folder / "bw_g4.raw", "vout"))
+    responses = {}
+    for name, gain in BANDWIDTH_GAINS.items():
+        freq, response = sweep(folder / name, "vout")
+        low = abs(response[0])
+        # a failed operating point leaves a dead channel, or the other gain's plot
+        if abs(low / gain - 1) > GAIN_TOLERANCE:
+            raise PostError(f"{folder / name}: gain {low:.4g} at {freq[0]:.3g} Hz, not {gain:g}, "
+                            "so the operating point is not a working one")
+        responses[name] = (freq, response)
+    f3db_g2 = figures.f3db_hz(*responses["bw_g2.raw"])
+    f3db_g4 = figures.f3db_hz(*responses["bw_g4.raw"])
     return {
         "f3db_g2_khz": f3db_g2 / 1e3,
         "f3db_g4_khz": f3db_g4 / 1e3,

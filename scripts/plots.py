@@ -61,13 +61,25 @@ def noise(corner, out):
 
 
 def cmrr(corner, out):
-    folder = run_folder("cmrr", corner)
-    freq, h_dm = response(folder, "cmrr_dm.raw")
-    _, h_cm = response(folder, "cmrr_cm.raw")
+    # the nominal netlist is exactly symmetric, so the curve comes from the mismatch
+    # samples of the last sign-off run
+    parent = BUILD / "turmic" / "spec" / "cmrr"
+    samples = []
+    for folder in sorted(parent.glob(f"{corner}_sample_*")):
+        freq, h_dm = response(folder, "cmrr_dm.raw")
+        _, h_cm = response(folder, "cmrr_cm.raw")
+        curve = 20 * np.log10(np.abs(h_dm) / np.abs(h_cm))
+        samples.append((np.interp(50.0, freq, curve), folder.name.rsplit("_", 1)[1], freq, curve))
+    if not samples:
+        raise SystemExit(f"plots: no mismatch sample of cmrr at {corner} in {parent}; run make signoff first")
+    samples.sort(key=lambda sample: sample[0])
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    axis.semilogx(freq, 20 * np.log10(np.abs(h_dm) / np.abs(h_cm)))
+    for at_50, number, freq, curve in (samples[0], samples[len(samples) // 2]):
+        axis.semilogx(freq, curve, label=f"sample {number}, {at_50:.1f} dB at 50 Hz")
     axis.set_ylabel("CMRR (dB)")
-    finish(figure, axis, f"CMRR without mismatch, gain 4, {corner}", out / "cmrr.png")
+    axis.legend()
+    finish(figure, axis, f"CMRR, worst and median of {len(samples)} samples, {corner}",
+           out / "cmrr.png")
 
 
 def channel(corner, out):

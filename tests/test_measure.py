@@ -315,6 +315,16 @@ def test_bandwidth_post_fails_on_bad_raw(sims, tmp_path, damage):
     assert "bw_g4.raw" in result.stderr
 
 
+def test_bandwidth_post_fails_on_the_wrong_gain(sims, tmp_path):
+    # as ngspice leaves it when the gain-2 operating point fails after the gain-4 run
+    folder = copy_raw(sims, tmp_path / "run", ["bw_g2.raw", "bw_g4.raw"])
+    shutil.copy(folder / "bw_g4.raw", folder / "bw_g2.raw")
+    result, figures = run_post("bandwidth", folder)
+    assert result.returncode != 0
+    assert not figures
+    assert "bw_g2.raw" in result.stderr
+
+
 # cmrr
 
 def cmrr_closed_form(at_hz):

@@ -19,44 +19,50 @@ The datasheet is `doc/datasheet.md`, the design notes are `doc/design.md` and `d
 
 ## Results
 
-These figures come from the sign-off run `signoff run signoff/turmic.toml` on this revision, at the typical, slow and fast corners. Every figure is from the schematic (transistors with estimated wire loads), since no layout is drawn yet. The run ends SIGNOFF OPEN, because every unmet row and every part not built yet is on `signoff/pending`.
+These figures come from the sign-off run `signoff run signoff/turmic.toml` on this revision, at the typical, slow and fast corners. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The run ends SIGNOFF OPEN, because every unmet row and every part not built yet is on `signoff/pending`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Supply current | at most 30 uA | 19.4 uA | typ | met, schematic |
-| CMRR, 50 Hz, gain 4 | at least 80 dB | 185.8 dB | fast | met, schematic |
-| CMRR, mismatch run | at least 80 dB | 94.3 dB | typ, sample 26 | met, schematic |
-| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 8.12 uVrms | fast | missed, pending |
-| Bandwidth, gain 2 | at least 20 kHz | 44.4 kHz | slow | met, schematic |
-| Bandwidth, gain 4 | at least 20 kHz | 34.3 kHz | slow | met, schematic |
-| Right-leg loop phase margin | at least 50 deg | 62.4 deg | fast | met, schematic |
-| Offset, 3 sigma, gain 4 | ±9 mV | 5.6 mV | typ, 30 samples | met, schematic |
-| Offset linearity, gain 2 | at most 1 % | 0.0005 % | slow | met, schematic |
-| Verilog-A model agreement | at most 0.5 dB | not built | | pending |
-| Main function, typical | ±1 % | -0.011 % | typ | met, schematic |
-| Main function, every corner | ±2 % | -0.017 % | fast | met, schematic |
-| Current-feedback loop phase margin | at least 45 deg | 57.9 deg | fast | met, schematic |
-| Rail loop phase margin | at least 45 deg | 56.0 deg | fast | met, schematic |
-| Right-leg OTA phase margin | at least 45 deg | 77.6 deg | slow | met, schematic |
-| Start-up | at most 1000 us | 577 us | slow | met, schematic |
-| CMRR stretch | at least 95 dB | 185.8 dB | fast | met, schematic |
-| Bandwidth match stretch | 0.9 to 1.1 | 0.714 | fast | missed, gates nothing |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Supply current | at most 30 uA | 17.5 uA | typ | extracted core | met |
+| CMRR, 50 Hz, gain 4 | at least 80 dB | 98.1 dB | slow | extracted core | met |
+| CMRR, mismatch run | at least 80 dB | 91.1 dB | slow, sample 27 | extracted core, 30 samples per corner | met |
+| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.06 uVrms | fast | extracted core | met |
+| Bandwidth, gain 2 | at least 20 kHz | 38.4 kHz | slow | extracted core | met |
+| Bandwidth, gain 4 | at least 20 kHz | 26.95 kHz | slow | extracted core | met |
+| Right-leg loop phase margin | at least 50 deg | 62.5 deg | fast | extracted core | met |
+| Offset, 3 sigma, gain 4 | ±9 mV | 5.2 mV | fast, 30 samples | extracted core | met |
+| Offset linearity, gain 2 | at most 1 % | 0.0004 % | slow | extracted core | met |
+| Verilog-A model agreement | at most 0.5 dB | not built | | | pending |
+| Main function, typical | ±1 % | -0.025 % | typ | extracted core | met |
+| Main function, every corner | ±2 % | -0.033 % | slow | extracted core | met |
+| Current-feedback loop phase margin | at least 45 deg | 46.5 deg | fast | extracted core | met |
+| Rail loop phase margin | at least 45 deg | 50.5 deg | fast | extracted core | met |
+| Right-leg OTA phase margin | at least 45 deg | 77.8 deg | slow | extracted core | met |
+| Start-up | at most 1000 us | 515 us | slow | extracted core | met |
+| CMRR stretch, mismatch run | at least 95 dB | 91.1 dB | slow, sample 27 | extracted core | missed, gates nothing |
+| Bandwidth match stretch | 0.9 to 1.1 | 0.647 | fast | extracted core | missed, gates nothing |
 
-The project adds its own rows from the design review, each at the three corners:
+The project adds its own rows from the design reviews, each at the three corners:
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Rail tracking, d vfp/d vp | at least 0.99 | 0.9992 | fast | met, schematic |
-| Rail tracking, d vfn/d vp | at least 0.99 | 0.9959 | fast | met, schematic |
-| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.91 V | fast | met, schematic |
-| Q3 collector-emitter, start-up | at most 1.4 V | 1.29 V | slow | met, schematic |
-| Q3 collector-emitter, faults | at most 1.4 V | 1.29 V | slow | met, schematic |
-| hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.83 V | fast | missed, pending |
-| hv MOS drain-source voltage | at most 3.3 V | 3.60 V | fast | missed, pending |
-| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | met, schematic |
-| Recovery after faults | at most 10 mV | 0.16 mV | slow | met, schematic |
-| Output-pair current, least | at least 0.25 uA | 0.337 uA | slow | met, schematic |
-| Output-pair current, largest | at most 1.0 uA | 0.364 uA | fast | met, schematic |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.096 V | slow | extracted core | met |
+| Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
+| Rail tracking, d vfn/d vp | at least 0.99 | 0.9966 | fast | extracted core | met |
+| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.90 V | fast | extracted core | met |
+| Q3 collector-emitter, start-up | at most 1.4 V | 1.355 V | slow | extracted core | met |
+| Q3 collector-emitter, faults | at most 1.4 V | 1.349 V | slow | extracted core | met |
+| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.32 V | typ | extracted core | met |
+| hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.82 V | fast | extracted core | missed, pending |
+| hv MOS drain-source voltage | at most 3.3 V | 3.60 V | fast | extracted core | missed, pending |
+| Recovery after faults | at most 10 mV | 0.18 mV | slow | extracted core | met |
+| Output-pair current, least | at least 0.25 uA | 0.348 uA | slow | extracted core | met |
+| Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
+| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
+
+The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 246 devices and 11 ports, 19.4 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 29.1 kHz at slow for the core alone on the extracted netlist (limit 20 kHz). `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners (doc/crossings.md, from `make crossings`) miss in two cases, the current-feedback loop margin at slow_bcs (44.95 deg) and the start-up bench at sf_hot_high, and both are listed on `signoff/pending`.
+
+![core layout](doc/plots/layout.png)
 
 ## Sign-off
 
@@ -64,26 +70,32 @@ The project needs `signoff`, the sign-off tool installed on the project's machin
 
 ## Use
 
-The machine must have ngspice 45, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (numpy, matplotlib and pytest) install from PyPI.
+The machine must have ngspice 45, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (numpy, matplotlib, pytest and klayout) install from PyPI.
 
-Run the closed-loop response, noise, CMRR and whole-channel transient at one corner, with the plots in `doc/plots`:
+Draw the core, extract it and run its own sign-off (DRC, LVS, extraction, the core's bandwidth row and the layout fault), with the layout plot in `doc/plots`:
 
-    python3 -m pip install -r requirements.txt && make sim CORNER=typ
+    python3 -m pip install -r requirements.txt && make layout
 
-Run the tests of the measurement code:
+Run the closed-loop response, noise, CMRR and whole-channel transient at one corner, with the plots in `doc/plots`. The CMRR curve takes its mismatch samples from the last `make signoff`:
+
+    make signoff && make sim CORNER=typ
+
+Run the tests of the measurement code and of the layout rule script:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make signoff` runs the whole sign-off, which takes about 5 minutes on 8 cores, and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make test`.
+`make signoff` runs the whole sign-off of the channel, which takes about 18 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md`, and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block (cfoa, gain_net, rld, bias) and the two levels above them (core, channel) |
-| benches | ngspice decks of each row, the electrode model, the references and the loop-gain bench |
+| benches | ngspice decks of each row, the electrode model, the references, the loop-gain bench and the runner that finds devices in the extracted core |
+| layout | the core's layout script, its extraction step, the plot and the layout rule script |
 | measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress |
-| tests | tests of the measurements, with their input decks in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| scripts | the plot script of `make sim` |
+| tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted layout fault in tests/faults |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration of the runs outside the locked corners |
+| scripts | the plot script of `make sim` and the crossings script |
 | doc | datasheet, design notes, design review table and plots |

@@ -1,19 +1,19 @@
 # Turmic design notes
 
-The channel follows the plan of the Turmic architecture document: two current-feedback amplifiers with floating diamond input stages share one rppd gain network, a Miller OTA drives the right leg, and a cascoded mirror network distributes the reference current. Each block is one hand-written SPICE subcircuit in `cells/`. This page records how the first transistor-level cut implements the plan and where it departs from it.
+The channel follows the plan of the Turmic architecture document: two current-feedback amplifiers with floating diamond input stages share one rppd gain network, a Miller OTA drives the right leg, and a cascoded mirror network distributes the reference current. Each block is one hand-written SPICE subcircuit in `cells/`. This page records how the transistor-level design implements the plan and where it departs from it. The operating points in the tables are from the first cut; the sizes are the current ones.
 
 ## Current-feedback amplifier (cells/cfoa.spice)
 
 | Group | Devices | Operating point (typical, inputs at 1.5 V) |
 |---|---|---|
-| Diamond | M1 hv PMOS 40/10, Q3 four npn13G2, M2 hv NMOS two 10/10 in series, M4 hv PMOS 80/10 | I1 0.14 uA, IQ 0.35 uA, vn = vp + 41 mV |
-| Follower bias | M1 source: two hv PMOS 10/10 in series at vfp, gate vp; M2 sink: cascoded, degenerated mirror of the replica current | |
-| vfp rail | sense: two hv PMOS 10/10 in series at 0.15 uA; level-shift PMOS 2/10 at 1 uA; pass and copy hv PMOS 80/10 over 80 kOhm rppd | Vf 0.78 V, rail current 0.88 uA |
-| vfn rail | sense hv NMOS 1/10 at 0.15 uA; level-shift NMOS 2/10 at 1 uA; pass and copy hv NMOS 40/10 over 100 kOhm rppd | Vf 0.76 V, rail current 0.88 uA |
+| Diamond | M1 hv PMOS 56/14, Q3 four npn13G2, M2 hv NMOS two 20/20 in series, M4 hv PMOS 80/10 | I1 0.14 uA, IQ 0.35 uA, vn = vp + 41 mV |
+| Follower bias | M1 source: two hv PMOS 20/20 in series at vfp, gate vp; M2 sink: cascoded, degenerated mirror of the replica current, 10/20 | |
+| vfp rail | sense: two hv PMOS 20/20 in series at 0.15 uA; level-shift PMOS 2/10 at 1 uA; pass and copy hv PMOS 80/10 over 80 kOhm rppd | Vf 0.78 V, rail current 0.88 uA |
+| vfn rail | sense hv NMOS 1/10 at 0.15 uA; level-shift NMOS 2/10 at 1 uA; pass and copy hv NMOS 40/10 over 150 kOhm rppd | Vf 0.76 V, rail current 0.88 uA |
 | Mirrors | resistor-biased wide-swing cascodes, every mirror device but the output drivers over rhigh degeneration (0.15 V, and 0.3 V on the two sense-current mirrors) | |
-| Z node | floating cascodes on both copies, Cz 92 x 92 um cap_cmim (about 13 pF) | |
-| Output | class-AB MOS follower, undegenerated drivers of about 0.5 uA, 4x output devices | about 2 uA quiescent |
-| Clamp | two diode-connected npn13G2 from vfp to vn | off while tracking |
+| Z node | floating cascodes on both copies, Cz three 68 x 68 um cap_cmim (about 21 pF) | |
+| Output | class-AB MOS follower, 4x output devices, driven by 0.5 uA sources in weak inversion (80/2 PMOS and 40/2 NMOS) from references of their own | |
+| Clamp | two diode-connected stages of four npn13G2 in parallel from vfp to vn | off while tracking |
 
 Every NMOS whose source follows the input or the output has its body on its own source: M2, the vfn sense device, the vfn copy cascode, the replica devices of the copy cascodes, the level-shift NMOS and both NMOS of the output follower.
 
@@ -22,7 +22,7 @@ The current-feedback amplifier departs from the plan in these points:
 - **M2's bias sink.** It is a cascoded vss-referenced mirror of a replica current, not a source inside the rails. An equal current, mirrored from the same reference, is returned into vfn. The pass devices therefore carry it on both rails, and the Z node sees only the mismatch of the two mirrors.
 - **The replica.** It is one npn13G2 at a quarter of IQ, which is one Q3 instance's share, driving the gate of a copy of M2 with its source on vss. M2's gate-source voltage then equals Q3's base-emitter voltage at the design IQ. M4 is twice M1 at twice the current, so the loop Vsg(M1) + Vgs(M2) = Vbe(Q3) + Vsg(M4) holds IQ at twice I1 whatever the NMOS threshold. The plan names an hv PMOS for the replica; the NMOS copy of M2 is what cancels the NMOS threshold against the Vbe. A scratch operating-point run of one amplifier with the bias block, outside the sign-off configuration, gave IQ between 0.46 and 0.48 uA at tt, ss, ff, sf and fs at 0 C and 70 C, while the M2 current moved from 0.12 to 0.65 uA. The rails bench repeats this at the three locked corners.
 - **The copy cascodes.** Their gates come from replica diodes at the rails, not from vp. The note on the right-leg latch explains why.
-- **Compensation of the rail loops.** Each loop has a series RC (50 kOhm rppd with 5 pF on vfp and 15 pF on vfn) at the sense drain. Bootstrap capacitors (about 1 pF) from each rail to vp hold the rails to the input above the loop bandwidth. Cz is larger than the bandwidth alone needs, so that the current-feedback loop crosses over below the rail loops (see the note on the rail loop margin).
+- **Compensation of the rail loops.** Each loop has a series RC (50 kOhm rppd with 7 pF on vfp and 15 pF on vfn) at the sense drain. Bootstrap capacitors (about 1 pF) from each rail to vp hold the rails to the input above the loop bandwidth. Cz is larger than the bandwidth alone needs, so that the current-feedback loop crosses over below the rail loops (see the note on the rail loop margin).
 - **Supply current.** Each amplifier takes about 6 uA, against 4.4 uA in the plan. Most of the difference is the 1 uA level-shift followers, which keep the rail loops ahead of the current-feedback loop with the large pass and copy devices. The channel stays well inside the 30 uA limit.
 - **Vf.** The rail offset is 0.76 to 0.78 V at the typical corner, below the 0.85 to 0.95 V of the plan. The sense devices grew for noise, and the degenerated sense mirrors run them at 0.15 uA. The M1 bias source therefore has about 0.14 V across it, and I1 stays within a few percent of the sense current. Rail tracking, the Q3 band and IQ hold at the three corners (see the rails bench).
 
@@ -30,7 +30,7 @@ The diamond's own offset (Vsg of M1 less Vbe of Q3, about 0.1 V) is common to bo
 
 ## Gain network (cells/gain_net.spice)
 
-Thirty 50 kOhm rppd units (1 um wide) form Rf, Rf, the 600 kOhm gain-2 Rg and the 300 kOhm gain-4 branch. The transmission gate at the branch midpoint is hv NMOS 20/0.45 in parallel with hv PMOS 40/0.4, whose well sits on the midpoint of the gain-2 Rg. The gate drive is referenced to that midpoint, which is at the common-mode voltage. This keeps every gate-source and drain-source voltage at or below 3.3 V at a 3.6 V supply while the common mode is above about 1 V, with no static current.
+Thirty 25 kOhm rppd units (1 um wide) form Rf (150 kOhm each), the 300 kOhm gain-2 Rg and the 150 kOhm gain-4 branch. The units were halved from the plan's 50 kOhm to lower the noise (design note on noise and offset, and the design review of the smaller gain network). The transmission gate at the branch midpoint is hv NMOS 20/0.45 in parallel with hv PMOS 40/0.4, whose well sits on the midpoint of the gain-2 Rg. The gate drive is referenced to that midpoint, which is at the common-mode voltage. This keeps every gate-source and drain-source voltage at or below 3.3 V at a 3.6 V supply while the common mode is above about 1 V, with no static current.
 
 ## Right-leg drive (cells/rld.spice)
 

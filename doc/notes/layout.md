@@ -21,7 +21,7 @@ Each device terminal is brought up on Metal2 in its own column to a channel abov
 
 The nmosHV and pmosHV PCells join neither the fingers' sources and drains nor their gates. Every source and drain strip gets its own column, so the net's track straps them, and a poly bar over the fingers with one contact at its left end joins the gates. Large devices and the matched pairs are drawn as parallel units, which LVS merges.
 
-A MIM device may not exceed 5625 um2 (MIM.g). A capacitor larger than that is drawn as the fewest equal square units in parallel, which changes its area by under 0.1 %.
+A MIM device may not exceed 5625 um2 (MIM.g), so the schematic gives Cz as three 68 um units and the vfn rail capacitor as two 71 um units. The script would still split any larger capacitor into the fewest equal square units in parallel.
 
 The isolbox is not in the schematic, so the isolation junctions are neither extracted nor simulated. Their capacitance is in the extracted netlist.
 
@@ -31,13 +31,19 @@ The isolbox is not in the schematic, so the isolation junctions are neither extr
 |---|---|---|
 | amplifier halves | xa against xb | mirrored about the gain network |
 | gain network | Rf (fa, fb), Rg (ga, gb), gain-4 branch (sa, sb) | 30 rppd units interdigitated, f, g and s in turn, one dummy at each end. Units fa, fb, ga and gb each have their centroid at the array's centre, and so does the gain-4 branch as a whole |
-| Q3 | xq3a to xq3d of each amplifier | one row, a dummy npn13G2 at each end |
+| Q3 | xq3a to xq3d of each amplifier | one row, a dummy npn13G2 at each end, with the eight clamp diodes beside it |
 | vfn pass and copy | xmpn, xmcn | two units each, ABBA |
 | vfp pass and copy | xmpp, xmcp | two units each, ABBA |
 | M1 bias and vfp sense | xmb1 with xmsp, xmb1s with xmsps | two units each, ABBA in the shared row |
 | input followers | xm1 of A and B, xm2 and xm2s of A and B | two units each, ABBA in the middle column |
 
-The dummies have every terminal on vss. LVS drops them as shorted devices and reports the 212 devices of the schematic.
+The dummies have every terminal on vss. LVS drops them as shorted devices and reports the 246 devices of the schematic.
+
+## Probes and the extracted netlist
+
+The benches probe a few inner nets (vfp, vfn, nsp, nsn, b1, cl, oa, oc and z of each amplifier, and vna and vnb). The script labels each of them on Metal3 text at its first track, as xa_vfp and so on, so the extracted netlist keeps the names that the benches ask for. Transistors are renumbered by the extraction. The rails and output-sweep benches therefore run through benches/inner.py, which finds the fingers of a schematic device in the extracted netlist by their nets and width, and the stability bench breaks its loops by net (the transistor pins on an output, or the gates on gpp and gpn).
+
+The extraction sees no selft, so the npn13G2 of signoff's netlist carry the kit's self-heating, and the operating points failed with NaN temperatures at every corner. layout/extracted.py runs `signoff extract`, copies the schematic's selft=0 onto every npn13G2, and writes build/layout/core.spice, which both configurations name as the core's extracted netlist. Nothing else in the netlist is changed.
 
 ## Verification
 
@@ -45,13 +51,20 @@ The dummies have every terminal on vss. LVS drops them as shorted devices and re
 
 | Check | Result |
 |---|---|
-| size | 941 x 797 um |
+| size | 1181.8 x 810.5 um |
 | DRC (kit deck, density and antennas aside) | no violation |
-| LVS | 212 devices and 11 ports match, with the wire-load estimate capacitors taken out of the schematics |
-| extracted wiring capacitance | 15.8 pF in all |
-| gain-4 bandwidth, extracted | 40.9 kHz typical, 38.1 kHz slow, 44.5 kHz fast |
-| gain-4 bandwidth, schematic | 39.5 kHz typical |
+| LVS | 246 devices and 11 ports match |
+| extracted wiring capacitance | 19.4 pF in all |
+| gain-4 bandwidth of the core alone, extracted | 29.1 kHz at slow, 30.7 kHz at most |
+| layout fault (no Via2 on the gain pin's side column) | caught by LVS |
+| LU.b and wide-metal spacing (layout/rules.py) | no violation |
+
+These figures come from `make layout`, which runs `signoff run signoff/core.toml`, and from `make rules`, on this revision.
 
 ![core layout](../plots/layout.png)
 
 The cell is far from compact. The two 440 um rhigh units set the height of the resistor row, and most of that row is empty.
+
+## Latch-up spacing of the output sources
+
+The first drawing of the weak-inversion sources that feed the output followers (xmioa 80 um and xmoad 40 um, drawn with 20 um fingers) failed the kit's LU.a rule in four places: P+ in an NWell more than 20 um from an n-tie. The tie strip runs along one side of each finger, so a 20 um finger puts its far end beyond reach. The fix is 10 um fingers (ng 8 and 4), which changes neither W nor L.
