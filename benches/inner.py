@@ -1,11 +1,10 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from stability import instance_nodes, subckts
+from stability import command_setting, instance_nodes, subckts
 
 ROOT = Path.cwd()
 AMPLIFIER = ("core", "cfoa")
@@ -98,16 +97,11 @@ def rewrite(text, cells, extracted):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    except KeyError as missing:
-        print(f"inner: {missing} is not set", file=sys.stderr)
+    setting = command_setting("inner")
+    if setting is None:
         return 1
+    folder, header, netlist = setting
     deck = ROOT / sys.argv[1]
-    shutil.copy(init, folder / ".spiceinit")
 
     # the deck's own includes give way to signoff's header and netlist
     title, *body = deck.read_text().splitlines()

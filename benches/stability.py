@@ -29,17 +29,17 @@ LOOPS = [
     ("ota", RLD, "rld", "rld", ["xci1", "xci2"], "stay", "vdd"),
 ]
 
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# starting guess at the rails and z nodes of the drawn core
+DRAWN_GUESS = "".join(f" v(xdut.xcore.{amplifier}_{net})={volts}" for amplifier in ("xa", "xb")
+                      for net, volts in (("vfp", 2.4), ("vfn", 0.6), ("z", 1.5))) \
+    + " v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5"
+
 # the same loops in the drawn core, whose extracted netlist is flat and numbers its
 # devices: the output loops move every transistor pin on the output, which only the
 # output followers touch, and the rail loops move the gates on gpp and gpn, which
 # only the pass and copy devices have
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
-
-# the extracted q3 instances carry the kit's self-heating, and the operating point
-# then needs a guess at the rails and z nodes
-DRAWN_GUESS = "".join(f" v(xdut.xcore.{amplifier}_{net})={volts}" for amplifier in ("xa", "xb")
-                      for net, volts in (("vfp", 2.4), ("vfn", 0.6), ("z", 1.5))) \
-    + " v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5"
 LOOPS_FLAT = [
     ("cfoa_a_g4", CORE, "core", "outp", "pins", "moved", "vdd"),
     ("cfoa_b_g4", CORE, "core", "outn", "pins", "moved", "vdd"),
@@ -257,16 +257,26 @@ def run(folder, name, text):
         raise StabilityError(f"no operating point for {name} without ngspice's transient fallback")
 
 
-def main():
+def command_setting(bench):
+    """Run folder, header and netlist that signoff gives a command bench, with the kit's
+    .spiceinit copied into the folder, or None when one is not set."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     except KeyError as missing:
-        print(f"stability: {missing} is not set", file=sys.stderr)
+        print(f"{bench}: {missing} is not set", file=sys.stderr)
+        return None
+    shutil.copy(init, folder / ".spiceinit")
+    return folder, header, netlist
+
+
+def main():
+    setting = command_setting("stability")
+    if setting is None:
         return 1
-    shutil.copy(pdk, folder / ".spiceinit")
+    folder, header, netlist = setting
     for extra in ("patient.inc", "references.inc"):
         (folder / "benches").mkdir(exist_ok=True)
         shutil.copy(ROOT / "benches" / extra, folder / "benches" / extra)
