@@ -5,7 +5,7 @@ GDS := build/layout/core.gds
 NETLIST := build/layout/core.spice
 SIM_BENCHES := bandwidth noise cmrr channel
 
-.PHONY: sim test rules signoff crossings layout pending clean
+.PHONY: sim test rules signoff crossings layout pending clean model record
 
 sim: $(NETLIST)
 	for bench in $(SIM_BENCHES); do \
@@ -27,6 +27,23 @@ rules: $(GDS)
 
 signoff: $(NETLIST)
 	signoff run $(CONFIG)
+
+# the Verilog-A model, compiled, and its agreement bench at one corner; the parameters
+# and the corner's header stay in build/model/CORNER for the record
+MODEL_RUN := build/signoff/turmic.sim.model/spec/model/$(CORNER)
+
+build/model/cfoa.osdi: model/cfoa.va
+	mkdir -p build/model
+	openvaf model/cfoa.va -o $@
+
+model: build/model/cfoa.osdi $(NETLIST)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	mkdir -p build/model/$(CORNER)
+	cp $(MODEL_RUN)/params.inc $(MODEL_RUN)/header.spice build/model/$(CORNER)/
+
+# 30 s of the channel model, outside CI; run make model first at the same corner
+record: build/model/cfoa.osdi
+	python3 scripts/record.py --corner $(CORNER)
 
 crossings: $(NETLIST)
 	python3 scripts/crossings.py

@@ -231,17 +231,24 @@ def deck(loop, header, netlist, blocks, drawn):
     return "\n".join(body) + "\n"
 
 
-def simulate(folder, name, text):
-    path = folder / f"stab_{name}.sp"
+def run_deck(folder, stem, text):
+    """Writes folder/stem.sp, runs ngspice on it in batch with its log in folder/stem.log,
+    and gives the exit code, the log's text, its error lines and the log's path."""
+    path = folder / f"{stem}.sp"
     path.write_text(text)
-    log = folder / f"stab_{name}.log"
+    log = folder / f"{stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
     content = log.read_text()
     errors = [line for line in content.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors or not (folder / f"stab_{name}.raw").exists():
-        raise StabilityError(f"ngspice failed on {path.name}: {errors[:3]}, see {log}")
+    return result.returncode, content, errors, log
+
+
+def simulate(folder, name, text):
+    code, content, errors, log = run_deck(folder, f"stab_{name}", text)
+    if code != 0 or errors or not (folder / f"stab_{name}.raw").exists():
+        raise StabilityError(f"ngspice failed on stab_{name}.sp: {errors[:3]}, see {log}")
     return "Transient op started" in content
 
 

@@ -77,8 +77,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - Short copies give Rz near 5 MOhm and 8 % gain error.
      - minor
      - Floating cascodes on both copy devices.
-     - Rows ``main_function_typ`` and ``main_function``. The Rz extraction of the model is on ``signoff/pending`` (model).
-     - covered by the gain rows
+     - Row ``model_rz`` (model bench, open-loop transimpedance of both amplifiers on the extracted core) at least 100 MOhm at the three corners, and rows ``main_function_typ`` and ``main_function``. Scratch runs with either copy cascode's gate on a wrong node still gave 1.2 to 2.4 GOhm at typ (design note "Model extraction").
+     - covered
    * - DR12
      - The noise budget left out the follower bias sources.
      - minor

@@ -128,6 +128,20 @@ def _sweep(freq, values):
     return freq, values
 
 
+def time_series(time, values):
+    """time and values as float vectors of one length, at least three points, finite,
+    with time strictly increasing."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 3:
+        raise ValueError("time and values must be matching vectors of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite data")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    return time, values
+
+
 def _cases(cases, width):
     cases = list(cases)
     if not cases:

@@ -15,7 +15,9 @@ Turmic is a DC-coupled ECG input channel on IHP SG13G2, supplied from one 3.3 V 
  iref --> bias --> every block
 ```
 
-The datasheet is `doc/datasheet.md`, the design notes are `doc/design.md` and `doc/notes/`, and the design review table is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, the design notes are `doc/design.md` and `doc/notes/`, and the design review table is `doc/design_review.rst`. The behavioural model is `model/cfoa.va` (one amplifier, Verilog-A) and `model/channel.spice` (the channel around it); the record of the model is `doc/record.md`.
+
+Turmic has no clocked logic. The gain pin drives the gain network's hv input stage directly, so no logic bench or OpenROAD flow applies, and the sign-off's N/A reason says so.
 
 ## Results
 
@@ -32,7 +34,7 @@ These figures come from the sign-off run `signoff run signoff/turmic.toml` on th
 | Right-leg loop phase margin | at least 50 deg | 62.5 deg | fast | extracted core | met |
 | Offset, 3 sigma, gain 4 | ±9 mV | 5.2 mV | fast, 30 samples | extracted core | met |
 | Offset linearity, gain 2 | at most 1 % | 0.0004 % | slow | extracted core | met |
-| Verilog-A model agreement | at most 0.5 dB | not built | | | pending |
+| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.163 dB | fast | model against extracted core | met |
 | Main function, typical | ±1 % | -0.025 % | typ | extracted core | met |
 | Main function, every corner | ±2 % | -0.033 % | slow | extracted core | met |
 | Current-feedback loop phase margin | at least 45 deg | 46.5 deg | fast | extracted core | met |
@@ -46,6 +48,8 @@ The project adds its own rows from the design reviews, each at the three corners
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
+| Model transimpedance Rz, either amplifier | at least 100 MOhm | 73 GOhm | fast | extracted core | met |
+| Model inverting-input resistance ri | at most 55 kOhm | 37.2 kOhm | fast | extracted core | met |
 | Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.096 V | slow | extracted core | met |
 | Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
 | Rail tracking, d vfn/d vp | at least 0.99 | 0.9966 | fast | extracted core | met |
@@ -60,7 +64,7 @@ The project adds its own rows from the design reviews, each at the three corners
 | Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
 | Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
 
-The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 246 devices and 11 ports, 19.4 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 29.1 kHz at slow for the core alone on the extracted netlist (limit 20 kHz). `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners (doc/crossings.md, from `make crossings`) miss in two cases, the current-feedback loop margin at slow_bcs (44.95 deg) and the start-up bench at sf_hot_high, and both are listed on `signoff/pending`.
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. The sign-off reports both as caught. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 246 devices and 11 ports, 19.4 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 29.1 kHz at slow for the core alone on the extracted netlist (limit 20 kHz). `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners (doc/crossings.md, from `make crossings`) miss in two cases, the current-feedback loop margin at slow_bcs (44.95 deg) and the start-up bench at sf_hot_high, and both are listed on `signoff/pending`.
 
 ![core layout](doc/plots/layout.png)
 
@@ -70,7 +74,7 @@ The project needs `signoff`, the sign-off tool installed on the project's machin
 
 ## Use
 
-The machine must have ngspice 45, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (numpy, matplotlib, pytest and klayout) install from PyPI.
+The machine must have ngspice 45, OpenVAF, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (numpy, matplotlib, pytest and klayout) install from PyPI.
 
 Draw the core, extract it and run its own sign-off (DRC, LVS, extraction, the core's bandwidth row and the layout fault), with the layout plot in `doc/plots`:
 
@@ -80,22 +84,27 @@ Run the closed-loop response, noise, CMRR and whole-channel transient at one cor
 
     make signoff && make sim CORNER=typ
 
+Build the Verilog-A model and run its agreement bench at one corner (the model's parameters from the extracted core, and the largest difference of the closed-loop magnitudes), then run the model alone for 30 s at both gains with the electrode offset drifting across its range and 50 Hz mains on the body. `make record` writes `doc/record.md` and `doc/plots/record.png`, lists any record that fails, and takes about 2 minutes; it runs outside CI:
+
+    make model CORNER=typ && make record
+
 Run the tests of the measurement code and of the layout rule script:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make signoff` runs the whole sign-off of the channel, which takes about 18 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md`, and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
+`make signoff` runs the whole sign-off of the channel, which takes about 20 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md`, and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block (cfoa, gain_net, rld, bias) and the two levels above them (core, channel) |
-| benches | ngspice decks of each row, the electrode model, the references, the loop-gain bench and the runner that finds devices in the extracted core |
+| benches | ngspice decks of each row, the electrode model, the references, the loop-gain bench, the model bench, the record deck and the runner that finds devices in the extracted core |
 | layout | the core's layout script, its extraction step, the plot and the layout rule script |
-| measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress |
-| tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted layout fault in tests/faults |
+| model | the Verilog-A model of one amplifier and the channel model around it |
+| measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress, the model's parameters and the record |
+| tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the runs outside the locked corners |
-| scripts | the plot script of `make sim` and the crossings script |
+| scripts | the plot script of `make sim`, the record script of `make record` and the crossings script |
 | doc | datasheet, design notes, design review table and plots |

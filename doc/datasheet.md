@@ -1,8 +1,8 @@
 # Turmic ECG input channel
 
-Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4.
+Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4. Turmic has no clocked logic: the gain pin drives the gain network's hv input stage directly, so no logic flow applies.
 
-Every figure on this page is from transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. None is from a behavioural model. The figures come from the sign-off run named in the README, `signoff run signoff/turmic.toml`, at the three locked corners. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` and, for CMRR, from the mismatch samples of that sign-off run.
+Each figure on this page names its source. "Extracted core" means transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. "Model" means the Verilog-A model of this page's model section. The figures come from the sign-off run `signoff run signoff/turmic.toml` of the revision that the README names, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` (extracted core) and, for CMRR, from the mismatch samples of that sign-off run; the record's curves by `make record` (model).
 
 ## Pins
 
@@ -15,6 +15,20 @@ Every figure on this page is from transistors, with the core (both amplifiers an
 | vref | input | 1.5 V | right-leg reference |
 | iref | input | 1 uA into the pin | bias reference |
 | rld | output | 0.3 V to vdd - 0.3 V | right-leg drive |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 3.0 to 3.6 V, one rail |
+| Temperature | 0 to 70 C |
+| Input common mode | 1.25 to 1.75 V in operation (the right-leg loop holds it near 1.4 V) |
+| Electrode offset | ±300 mV at gain 2, ±150 mV at gain 4, split between the two electrodes |
+| Electrodes | 51 kOhm parallel 47 nF each, balanced |
+| Output load | 10 pF on each output |
+| iref | 1 uA into the pin, from a high-impedance source |
+| vref | 1.5 V through 10 kOhm or less |
+| Right-leg path | 100 kOhm in series with the rld pin, then the right-leg electrode |
 
 ## Electrical characteristics
 
@@ -33,8 +47,11 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors 
 | Right-leg loop phase margin | electrode model | at least 50 deg | 62.5 deg | fast |
 | Start-up to 10 mV | body from 0 V, supply ramp | at most 1000 us | 515 us | slow |
 | Output range | each output, gain 2, every follower source saturated | 1.08 to 1.92 V | 0.096 V of source margin | slow |
+| Model agreement | closed-loop magnitude, 1 Hz to 20 kHz, gain 4, model against extracted core | at most 0.5 dB | 0.163 dB | fast |
+| Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 73 GOhm | fast |
+| Inverting-input resistance ri | model parameter | at most 55 kOhm | 37.2 kOhm | fast |
 
-Every row of the table is met. The gate and drain stress of the hv MOS devices while an input is held at a rail (3.82 V and 3.60 V at fast, against 3.3 V) is open, with three recorded attempts in the design notes.
+All figures in the table are from the extracted core; the model agreement compares the model with it. Every row of the table is met. The gate and drain stress of the hv MOS devices while an input is held at a rail (3.82 V and 3.60 V at fast, against 3.3 V) is open, with three recorded attempts in the design notes.
 
 ## Typical curves
 
@@ -58,9 +75,65 @@ The drawn core, both amplifiers mirrored about the gain network (1182 x 811 um):
 
 ![layout](plots/layout.png)
 
+The model's 30 s record at both gains (model, from `make record`; summary in doc/record.md): the outputs through the whole offset drift, the gain change across it, and the 50 Hz residue referred to the input, in 1 s windows:
+
+![record](plots/record.png)
+
+## Behavioural model
+
+model/cfoa.va is a Verilog-A model of one current-feedback amplifier, compiled by OpenVAF (`make model` writes build/model/cfoa.osdi). It is the closed-loop current-feedback expression of Tammam, Hayatleh, Barker and Terzopoulos, "Theoretical Study of the Circuit Architecture of the Basic CFOA and Testing Techniques" (Sections 4 and 5), written as its three elements:
+
+- input buffer: vx = vp + kcm (vp - 1.5 V), behind ri in series with Li into the inverting input vn;
+- Z node: Cz dvz/dt + (vz - vp)/Rz = in, where in is the current that leaves vn;
+- output: a follower of vz behind ro.
+
+In the gain-4 network it gives G / (1 + (Rf + ro)(1/Rz + s Cz)(1 + (ri + s Li) G/Rf)) to first order (the paper's equation 31 with Li of Section 5). model/channel.spice joins two of them with the gain network's own cell (cells/gain_net.spice) as `core_model`, and adds the right-leg loop as `channel_model`: the right-leg cell's rhigh averaging legs and 15.5 pF integrator about a behavioural OTA held at its design values (80 dB, 60 kHz unity gain), which are not extracted. Amplifier a takes +kcm and amplifier b -kcm, so the pair's common-mode-to-differential gain is 2 G kcm. The model is linear and continuous-time; it has no output limits, no noise and no offset.
+
+To use it, load the compiled model in the deck's .control section and include the kit's models for the gain network and the right-leg cell:
+
+    .include model/channel.spice
+    .include cells/gain_net.spice
+    xch vdd 0 inp inn outp outn gain vref rld channel_model rz=76g cz=21.5p ri=35.4k li=0.334 ro=32.9k kcm=5.8e-6
+    .control
+    pre_osdi build/model/cfoa.osdi
+    ...
+
+The parameters come from the model bench (benches/model.py, measure/model.py) on the extracted core at each corner:
+
+- Rz and Cz from the open-loop transimpedance: each output is parted from the gain network above 1 Hz, and a current into the inverting input gives iin/vout = 1/Rz + j w Cz (Rz at 1 Hz, Cz from 10 Hz to 1 kHz);
+- ro from a 100 nA load step on the open-loop output;
+- ri and Li from the closed-loop gain-4 response with 25 and 50 kOhm added in series with both inverting inputs: for each, the values that give the measured magnitude from 1 Hz to 20 kHz, each then taken to no added resistance on the line through the two (design note "Model extraction" explains why the plain -3 dB reading is not used);
+- kcm from the common-mode response at 50 Hz through balanced electrodes;
+- Rf from one rppd unit of the gain network at the corner.
+
+| Parameter | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| Rz (mean of the two amplifiers) | 76.0 | 78.2 | 73.1 | GOhm |
+| Cz | 21.5 | 23.6 | 19.4 | pF |
+| ri | 35.4 | 34.6 | 37.2 | kOhm |
+| Li | 0.334 | 0.402 | 0.288 | H |
+| ro | 32.9 | 32.5 | 33.9 | kOhm |
+| Common-mode-to-differential gain, 2 G kcm | -86.6 | -86.1 | -86.8 | dB |
+| Rf, for reference | 150.2 | 164.5 | 136.3 | kOhm |
+| Model agreement, 1 Hz to 20 kHz, gain 4 | 0.114 | 0.082 | 0.163 | dB |
+
+The table is from the sign-off run (extracted core). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is 44.8 kOhm at typ, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 91.1 dB of CMRR, which is 7.6 dB more common-mode gain than the model has at typ (98.6 dB).
+
+## Application circuit
+
+    right arm  o--[ electrode: 51k || 47n ]--------------------- inp
+    left arm   o--[ electrode: 51k || 47n ]--------------------- inn       outp, outn --> differential ADC input
+    right leg  o--[ electrode: 51k || 47n ]--[ 100 kOhm ]------- rld       (10 pF each)
+                                                      1.5 V --[ <=10k ]-- vref
+                                                    1 uA source -------> iref
+                                              0 (gain 2) or vdd (gain 4) -- gain
+                                                      3.0 to 3.6 V ------ vdd, 0 V -- vss
+
+The right-leg loop integrates the mean of the two outputs against vref and drives the body through the 100 kOhm resistor, which also limits the current into the body if the rld pin reaches a rail. With the 200 pF of a body to ground, that resistor sets a pole near 8 kHz, well above the loop's 1.4 to 3.1 kHz crossover (extracted core). The body settles about 0.1 V below vref, by the diamond's own offset. The outputs are DC-coupled: the electrode offset appears at the outputs times the gain, within 1.08 to 1.92 V over the offset range. The electrodes should be balanced: the common-mode rejection figures assume equal electrode impedances.
+
 ## Changes from the bipolar original
 
-The floating-input-stage current-feedback amplifier was first built in a complementary bipolar process at ±5 V. Turmic carries it to a kit with one fast NPN and no matching PNP:
+The floating-input-stage current-feedback amplifier was first built in a complementary bipolar process at ±5 V (doctoral thesis on bipolar current-feedback operational amplifiers with improved CMRR, offset and slew rate, Oxford Brookes University, Section 7.2, "The floating technique", Figure 7.1 and Table 7.1). Turmic carries it to a kit with one fast NPN and no matching PNP:
 
 - **PMOS for PNP.** An hv PMOS replaces the PNP of the output pair (M4) and of the input follower (M1), because the kit has no matching PNP. An NMOS follower replaces the NPN input follower (M2), and a replica in the bias block sets its current so that its gate-source voltage equals Q3's base-emitter voltage. This holds the output-pair current to a ratio of iref across process.
 - **MOS inputs for bipolar ones.** The inputs draw no base current from the 51 kOhm electrodes, so electrode offset and imbalance make no input-current error.

@@ -43,3 +43,7 @@ Every mirror is a resistor-biased wide-swing cascode: one rhigh resistor in the 
 ## Simulation settings
 
 Every bench runs with gear integration, reltol=1e-4, itl1=500, rshunt=1e12 and gmin=1e-10. The shunt and gmin draw 1 pA and 100 pA at 1 V, against bias currents of 0.1 uA and more. The closed-loop benches give a starting guess for the body, the right-leg output and the two outputs. The start-up bench starts its transient from 0 V on those nodes all the same, and the stress bench takes no operating point. The note on operating-point convergence explains why.
+
+## Behavioural model (model/)
+
+model/cfoa.va models one current-feedback amplifier by the closed-loop current-feedback expression, and model/channel.spice joins two of them with the gain network's cell and a right-leg loop of the right-leg cell's resistors and capacitors about a behavioural OTA. The model bench (benches/model.py) extracts Rz, Cz, ri, Li, ro and the common-mode gain from the extracted core at each corner and compares the model's gain-4 response with the transistors'. The datasheet gives the equations, the parameters at the three corners and the agreement; the design note on model extraction records why ri and Li are fitted to the roll-off rather than read from the -3 dB frequencies, and why the planted circuit faults are the ones they are.
