@@ -1,13 +1,22 @@
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[0:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+# the kit's PCell library writes and deletes fixed file names in the temp folder as it
+# loads, so two builds at once (the sign-off's fault copies) remove each other's files:
+# each build gets a temp folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="turmic-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402, F401, registers the SG13_dev library
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

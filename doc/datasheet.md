@@ -129,7 +129,7 @@ The table is from the sign-off run (extracted core). ri is an effective value th
                                               0 (gain 2) or vdd (gain 4) -- gain
                                                       3.0 to 3.6 V ------ vdd, 0 V -- vss
 
-The right-leg loop integrates the mean of the two outputs against vref and drives the body through the 100 kOhm resistor, which also limits the current into the body if the rld pin reaches a rail. With the 200 pF of a body to ground, that resistor sets a pole near 8 kHz, well above the loop's 1.4 to 3.1 kHz crossover (extracted core). The body settles about 0.1 V below vref, by the diamond's own offset. The outputs are DC-coupled: the electrode offset appears at the outputs times the gain, within 1.08 to 1.92 V over the offset range. The electrodes should be balanced: the common-mode rejection figures assume equal electrode impedances.
+The right-leg loop integrates the mean of the two outputs against vref and drives the body through the 100 kOhm resistor, which also limits the current into the body if the rld pin reaches a rail. With the 200 pF of a body to ground, that resistor sets a pole near 8 kHz, above the loop's 1.4 to 3.1 kHz crossover (extracted core). The body settles about 0.1 V below vref, by the diamond's own offset. The outputs are DC-coupled: the electrode offset appears at the outputs times the gain, within 1.08 to 1.92 V over the offset range. The electrodes should be balanced: the common-mode rejection figures assume equal electrode impedances.
 
 ## Changes from the bipolar original
 

@@ -68,3 +68,6 @@ The cell is far from compact. The two 440 um rhigh units set the height of the r
 ## Latch-up spacing of the output sources
 
 The first drawing of the weak-inversion sources that feed the output followers (xmioa 80 um and xmoad 40 um, drawn with 20 um fingers) failed the kit's LU.a rule in four places: P+ in an NWell more than 20 um from an n-tie. The tie strip runs along one side of each finger, so a 20 um finger puts its far end beyond reach. The fix is 10 um fingers (ng 8 and 4), which changes neither W nor L.
+
+## Failure: two layout builds at once
+The first clean-clone CI run with two circuit faults failed the faults check: one fault's build stopped while loading the kit's PCell library, with `FileNotFoundError: /tmp/ntap1_code_pre.py`. The sign-off builds the fault copies at the same time, and the kit's library writes each preprocessed PCell module under a fixed name in the temp folder and deletes it after loading, so one build deleted the other's file. layout/core.py now gives the library a temp folder of its own for each build, removed at exit. Three builds started together in scratch copies then all finished.

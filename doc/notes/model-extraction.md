@@ -33,6 +33,6 @@ The uncascoded copy is 80/10 with 80 kOhm of degeneration, so its output resista
 Two first choices for the fault aimed at a short bench failed as faults, because a crash is no catch:
 
 - The Q3 clamp's diodes reversed made the start-up bench stop at its first time point (timestep too small) at typ, in a scratch run.
-- One M2 replica device of the bias block at a tenth of its width gave an output-pair current of 0.10 uA at typ against the 0.25 uA row, but at slow the rails bench found no operating point. The sign-off run of this revision reported the fault as not caught for that reason.
+- One M2 replica device of the bias block at a tenth of its width gave an output-pair current of 0.10 uA at typ against the 0.25 uA row, but at slow the rails bench found no operating point, and a sign-off run with that fault reported it as not caught for that reason.
 
 Neither was kept. The fault kept is the diamond's input follower M1 at a tenth of its width (tests/faults/input_follower_width.patch). Scratch runs of the rails bench gave an output-pair current of 1.12, 1.09 and 1.18 uA at typ, slow and fast, against the 1.0 uA row.
