@@ -28,21 +28,18 @@ rules: $(GDS)
 signoff: $(NETLIST)
 	signoff run $(CONFIG)
 
-# the Verilog-A model, compiled, and its agreement bench at one corner; the parameters
-# and the corner's header stay in build/model/CORNER for the record
+# the model bench at one corner, which compiles the Verilog-A model and runs the
+# agreement; the compiled model, the parameters and the corner's header stay in
+# build/model/CORNER for the record
 MODEL_RUN := build/signoff/turmic.sim.model/spec/model/$(CORNER)
 
-build/model/cfoa.osdi: model/cfoa.va
-	mkdir -p build/model
-	openvaf model/cfoa.va -o $@
-
-model: build/model/cfoa.osdi $(NETLIST)
+model: $(NETLIST)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	mkdir -p build/model/$(CORNER)
-	cp $(MODEL_RUN)/params.inc $(MODEL_RUN)/header.spice build/model/$(CORNER)/
+	cp $(MODEL_RUN)/cfoa.osdi $(MODEL_RUN)/params.inc $(MODEL_RUN)/header.spice build/model/$(CORNER)/
 
 # 30 s of the channel model, outside CI; run make model first at the same corner
-record: build/model/cfoa.osdi
+record:
 	python3 scripts/record.py --corner $(CORNER)
 
 crossings: $(NETLIST)

@@ -41,12 +41,24 @@ AMPLIFIER_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "cfoa"}
 ADDED_OHMS = (25e3, 50e3)   # series resistances at the inverting inputs, near ri
 STEP_AMPS = 100e-9          # output load step, a tenth of the follower current
 STEP_AT = 50e-6             # step edge, 1 us long
-UNIT_UNITS_RF = 6           # rppd units in each feedback resistor (cells/gain_net.spice)
-UNIT = "w=1u l=97.175u"     # one rppd unit of the gain network
+FEEDBACK_UNITS = "xrfa"     # the units of amplifier a's feedback resistor in cells/gain_net.spice
 
 
 class ModelBenchError(Exception):
     pass
+
+
+def feedback_units():
+    """The rppd units of one feedback resistor in the gain network's cell: their count
+    and the size of one, as w=... l=..."""
+    units = [line.split() for line in (ROOT / "cells" / "gain_net.spice").read_text().splitlines()
+             if line.lower().startswith(FEEDBACK_UNITS)]
+    if not units:
+        raise ModelBenchError(f"cells/gain_net.spice has no {FEEDBACK_UNITS} units")
+    sizes = {" ".join(word for word in words if word.startswith(("w=", "l="))) for words in units}
+    if len(sizes) != 1 or any(words[4] != "rppd" for words in units):
+        raise ModelBenchError("the feedback units of cells/gain_net.spice are not one rppd size")
+    return len(units), sizes.pop()
 
 
 def parted_core(core_lines):
@@ -150,7 +162,7 @@ def open_loop_deck(header, netlist, parted):
     return "\n".join(lines) + "\n"
 
 
-def closed_loop_deck(header, netlist, parted):
+def closed_loop_deck(header, netlist, parted, unit):
     dut = "xcore vdd 0 inp inn outp outn gain iba ibb i2a i2b ap an bp bn oa ob core_parted"
     lines = [
         "* closed-loop response at gain 4 with resistance added at the inverting inputs",
@@ -166,7 +178,7 @@ def closed_loop_deck(header, netlist, parted):
         "rsb bp bn 1m",
         "* one rppd unit of the gain network",
         "vru ru 0 1",
-        f"xru ru 0 0 rppd {UNIT}",
+        f"xru ru 0 0 rppd {unit}",
         NODESET,
         ".control",
         "set num_threads=1",
@@ -255,10 +267,10 @@ def main():
         parted = parted_core(blocks["core"])
         simulate(folder, "open_loop", open_loop_deck(header, netlist, parted),
                  ["ol_a.raw", "ol_b.raw", "step.raw"])
-        simulate(folder, "closed_loop", closed_loop_deck(header, netlist, parted),
+        count, unit = feedback_units()
+        simulate(folder, "closed_loop", closed_loop_deck(header, netlist, parted, unit),
                  ["unit.raw", "cl_0.raw", "cl_1.raw", "cl_2.raw", "cm.raw"])
-        found = extraction.extract(folder, ADDED_OHMS, STEP_AMPS, STEP_AT,
-                                   UNIT_UNITS_RF)
+        found = extraction.extract(folder, ADDED_OHMS, STEP_AMPS, STEP_AT, count)
         compile_model(folder)
         simulate(folder, "model", model_deck(header, found.model_params()), ["model.raw"])
         error_db = extraction.agreement(folder / "cl_0.raw", folder / "model.raw")

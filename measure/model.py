@@ -206,6 +206,11 @@ def max_error_db(freq_ref, h_ref, freq_model, h_model, band=AGREEMENT_BAND_HZ):
     return float(np.max(np.abs(difference)))
 
 
+def mean_of(values):
+    """The mean over the amplifiers of a parameter given by amplifier."""
+    return float(np.mean(list(values.values())))
+
+
 def worst_rz(values):
     """The least transimpedance of the amplifiers, by name."""
     if not values:
@@ -228,11 +233,11 @@ class Parameters:
     def model_params(self):
         """One amplifier's parameters, the mean of the two, for the model."""
         return {
-            "rz": float(np.mean(list(self.rz.values()))),
-            "cz": float(np.mean(list(self.cz.values()))),
+            "rz": mean_of(self.rz),
+            "cz": mean_of(self.cz),
             "ri": self.ri,
             "li": self.li,
-            "ro": float(np.mean(list(self.ro.values()))),
+            "ro": mean_of(self.ro),
             "kcm": self.kcm,
         }
 
@@ -290,13 +295,11 @@ def extract(folder, added_ohms, step_amps, step_at, units_in_rf):
 
     freq0, h0 = _ac(folder / "cl_0.raw", ("vout",))
     gain = float(abs(_checked(freq0, h0)[1][0]))
-    rz_mean = float(np.mean(list(rz.values())))
-    cz_mean = float(np.mean(list(cz.values())))
-    ro_mean = float(np.mean(list(ro.values())))
     fitted = []
     for index, ohms in enumerate(added_ohms, 1):
         freq, h = _ac(folder / f"cl_{index}.raw", ("vout",))
-        fitted.append(fit_closed_loop(freq, h, gain, rf, rz_mean, cz_mean, ro_mean, ohms))
+        fitted.append(fit_closed_loop(freq, h, gain, rf, mean_of(rz), mean_of(cz),
+                                      mean_of(ro), ohms))
     ri = to_no_added(added_ohms, [value[0] for value in fitted])
     li = to_no_added(added_ohms, [value[1] for value in fitted])
     if ri <= 0:

@@ -47,7 +47,7 @@ def prepare(model_dir, name, pin, span):
     folder.mkdir(parents=True)
     for source, target in ((model_dir / "header.spice", "header.spice"),
                            (model_dir / "params.inc", "params.inc"),
-                           (model_dir.parent / "cfoa.osdi", "cfoa.osdi"),
+                           (model_dir / "cfoa.osdi", "cfoa.osdi"),
                            (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
                             ".spiceinit")):
         if not source.exists():

@@ -81,7 +81,7 @@ The model's 30 s record at both gains (model, from `make record`; summary in doc
 
 ## Behavioural model
 
-model/cfoa.va is a Verilog-A model of one current-feedback amplifier, compiled by OpenVAF (`make model` writes build/model/cfoa.osdi). It is the closed-loop current-feedback expression of Tammam, Hayatleh, Barker and Terzopoulos, "Theoretical Study of the Circuit Architecture of the Basic CFOA and Testing Techniques" (Sections 4 and 5), written as its three elements:
+model/cfoa.va is a Verilog-A model of one current-feedback amplifier, compiled by OpenVAF (the model bench compiles it, and `make model CORNER=typ` leaves it in build/model/typ/cfoa.osdi). It is the closed-loop current-feedback expression of Tammam, Hayatleh, Barker and Terzopoulos, "Theoretical Study of the Circuit Architecture of the Basic CFOA and Testing Techniques" (Sections 4 and 5), written as its three elements:
 
 - input buffer: vx = vp + kcm (vp - 1.5 V), behind ri in series with Li into the inverting input vn;
 - Z node: Cz dvz/dt + (vz - vp)/Rz = in, where in is the current that leaves vn;
@@ -95,7 +95,7 @@ To use it, load the compiled model in the deck's .control section and include th
     .include cells/gain_net.spice
     xch vdd 0 inp inn outp outn gain vref rld channel_model rz=76g cz=21.5p ri=35.4k li=0.334 ro=32.9k kcm=5.8e-6
     .control
-    pre_osdi build/model/cfoa.osdi
+    pre_osdi build/model/typ/cfoa.osdi
     ...
 
 The parameters come from the model bench (benches/model.py, measure/model.py) on the extracted core at each corner:
