@@ -41,7 +41,7 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - IQ moves three-fold at fs, 0 C, wcs.
      - serious
      - The replica in the bias block (one npn13G2 at IQ/4 driving a copy of M2) sets the M2 current so that Vgs(M2) = Vbe(Q3).
-     - Rows ``output_pair_current_low`` and ``output_pair_current_high`` (0.25 to 1.0 uA) at the three corners. The sf and fs crossings are recorded in doc/crossings.md.
+     - Rows ``output_pair_current_low`` and ``output_pair_current_high`` (0.25 to 1.0 uA) at the three corners, and row ``model_ri`` (the model's ri at most 55 kOhm, from the model bench) at the three corners. The sf and fs crossings are recorded in doc/crossings.md.
      - covered at the corners
    * - DR6
      - The locked configuration runs no DRC or LVS on the drawn core.

@@ -36,3 +36,6 @@ Two first choices for the fault aimed at a short bench failed as faults, because
 - One M2 replica device of the bias block at a tenth of its width gave an output-pair current of 0.10 uA at typ against the 0.25 uA row, but at slow the rails bench found no operating point, and a sign-off run with that fault reported it as not caught for that reason.
 
 Neither was kept. The fault kept is the diamond's input follower M1 at a tenth of its width (tests/faults/input_follower_width.patch). Scratch runs of the rails bench gave an output-pair current of 1.12, 1.09 and 1.18 uA at typ, slow and fast, against the 1.0 uA row.
+
+## Failure: the record's 50 Hz residue read high
+The first `make record` gave a 50 Hz residue of 0.86 uVrms referred to the input at both gains. The record's measurement fitted a straight line and one tone in each 1 s window, while the output also holds the 10 Hz test signal. Over a whole window the 10 Hz tone is not orthogonal to the line, so part of it leaked into the 50 Hz reading. The test with a known 50 Hz tone beside a 10 Hz tone read 22 % low in the same way. measure/record.py now fits the line and both tones together, the test reads within 1 %, and the record gives 0.0002 uVrms at gain 2 and 0.0005 uVrms at gain 4.
