@@ -3,7 +3,8 @@ CONFIG := signoff/turmic.toml
 PYTHON_EXE ?= python3
 GDS := build/layout/core.gds
 NETLIST := build/layout/core.spice
-SIM_BENCHES := bandwidth noise cmrr channel
+SIM_BENCHES := bandwidth noise channel
+SIM_SAMPLES ?= 8
 
 .PHONY: sim test rules signoff crossings layout pending clean model record
 
@@ -11,6 +12,7 @@ sim: $(NETLIST)
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+	signoff sim $(CONFIG) cmrr --corner $(CORNER) --samples $(SIM_SAMPLES)
 	python3 scripts/plots.py --corner $(CORNER)
 
 test:

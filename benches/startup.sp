@@ -25,50 +25,47 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 xpatient inp inn rld body patient vos=150m
 
-* final values come from a separate operating point at full supply, which must
-* itself be a working one, and every trace must stay within 10 mv of it to the end
-* the hint serves the operating point, and the transient starts from 0 v all the same
-.nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.8 v(outn)=1.2 v(xcore.vna)=1.65 v(xcore.vnb)=1.35
+* final values come from the end of this transient, after a last millisecond in
+* which every trace must hold within 5 mv, and must lie in the working window;
+* settling is the last time that any trace leaves 10 mv of its final value
 .ic v(body)=0 v(rld)=0 v(outp)=0 v(outn)=0
 
 .control
 set num_threads=1
-op
-let body_f = v(body)
-let outp_f = v(outp)
-let outn_f = v(outn)
-let vfpa_f = v(xcore.xa.vfp)
-let vfna_f = v(xcore.xa.vfn)
-let vfpb_f = v(xcore.xb.vfp)
-let vfnb_f = v(xcore.xb.vfn)
-let op_working = (body_f gt 1.25)*(body_f lt 1.75)*(outp_f gt 1.08)*(outp_f lt 1.92)*(outn_f gt 1.08)*(outn_f lt 1.92)
-print op_working body_f outp_f outn_f
-
 save v(body) v(outp) v(outn) v(xcore.xa.vfp) v(xcore.xa.vfn) v(xcore.xb.vfp) v(xcore.xb.vfn) v(xcore.vna) v(xcore.vnb)
-tran 1u 5m 0 2u uic
-let e1 = abs(v(body)-op1.body_f)
-let e2 = abs(v(outp)-op1.outp_f)
-let e3 = abs(v(outn)-op1.outn_f)
-let e4 = abs(v(xcore.xa.vfp)-op1.vfpa_f)
-let e5 = abs(v(xcore.xa.vfn)-op1.vfna_f)
-let e6 = abs(v(xcore.xb.vfp)-op1.vfpb_f)
-let e7 = abs(v(xcore.xb.vfn)-op1.vfnb_f)
+tran 1u 6m 0 2u uic
+let n = length(time)
+let body_f = v(body)[n-1]
+let outp_f = v(outp)[n-1]
+let outn_f = v(outn)[n-1]
+let vfpa_f = v(xcore.xa.vfp)[n-1]
+let vfna_f = v(xcore.xa.vfn)[n-1]
+let vfpb_f = v(xcore.xb.vfp)[n-1]
+let vfnb_f = v(xcore.xb.vfn)[n-1]
+let working = (body_f gt 1.25)*(body_f lt 1.75)*(outp_f gt 1.08)*(outp_f lt 1.92)*(outn_f gt 1.08)*(outn_f lt 1.92)
+let e1 = abs(v(body)-body_f)
+let e2 = abs(v(outp)-outp_f)
+let e3 = abs(v(outn)-outn_f)
+let e4 = abs(v(xcore.xa.vfp)-vfpa_f)
+let e5 = abs(v(xcore.xa.vfn)-vfna_f)
+let e6 = abs(v(xcore.xb.vfp)-vfpb_f)
+let e7 = abs(v(xcore.xb.vfn)-vfnb_f)
 let m1 = (e1+e2+abs(e1-e2))/2
 let m2 = (e3+e4+abs(e3-e4))/2
 let m3 = (e5+e6+abs(e5-e6))/2
 let m4 = (m1+m2+abs(m1-m2))/2
 let m5 = (m3+e7+abs(m3-e7))/2
 let err = (m4+m5+abs(m4-m5))/2
+meas tran hold_err max err from=5m to=6m
+let hold_mv = 1000*hold_err
 meas tran t_last when err=0.01 fall=last
-let n = length(err)
-let err_end = err[n-1]
-let settled = (err_end lt 0.01)*op1.op_working
-let settle_us = settled*t_last*1e6 + (1-settled)*5000
+let settled = (hold_mv lt 5)*working
+let settle_us = settled*t_last*1e6 + (1-settled)*6000
 let vcea = v(xcore.xa.vfp)-v(xcore.vna)
 let vceb = v(xcore.xb.vfp)-v(xcore.vnb)
 meas tran vcea_max max vcea
 meas tran vceb_max max vceb
 let q3_vce_max = (vcea_max+vceb_max+abs(vcea_max-vceb_max))/2
-print settled settle_us q3_vce_max
+print working body_f outp_f outn_f hold_mv settled settle_us q3_vce_max
 .endc
 .end

@@ -62,8 +62,8 @@ def noise(corner, out):
 
 def cmrr(corner, out):
     # the nominal netlist is exactly symmetric, so the curve comes from the mismatch
-    # samples of the last sign-off run
-    parent = BUILD / "turmic" / "spec" / "cmrr"
+    # samples that make sim draws at the same corner
+    parent = BUILD / "turmic.sim.cmrr" / "spec" / "cmrr"
     samples = []
     for folder in sorted(parent.glob(f"{corner}_sample_*")):
         freq, h_dm = response(folder, "cmrr_dm.raw")
@@ -71,7 +71,7 @@ def cmrr(corner, out):
         curve = 20 * np.log10(np.abs(h_dm) / np.abs(h_cm))
         samples.append((np.interp(50.0, freq, curve), folder.name.rsplit("_", 1)[1], freq, curve))
     if not samples:
-        raise SystemExit(f"plots: no mismatch sample of cmrr at {corner} in {parent}; run make signoff first")
+        raise SystemExit(f"plots: no mismatch sample of cmrr at {corner} in {parent}; run make sim first")
     samples.sort(key=lambda sample: sample[0])
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for at_50, number, freq, curve in (samples[0], samples[len(samples) // 2]):

@@ -80,9 +80,9 @@ Draw the core, extract it and run its own sign-off (DRC, LVS, extraction, the co
 
     python3 -m pip install -r requirements.txt && make layout
 
-Run the closed-loop response, noise, CMRR and whole-channel transient at one corner, with the plots in `doc/plots`. The CMRR curve takes its mismatch samples from the last `make signoff`:
+Run the closed-loop response, noise, CMRR and whole-channel transient at one corner, with the plots in `doc/plots`. The CMRR curve comes from mismatch samples that `make sim` draws at the same corner (eight by default, `SIM_SAMPLES=N` for another count), so it runs alone at any corner:
 
-    make signoff && make sim CORNER=typ
+    make sim CORNER=typ
 
 Build the Verilog-A model and run its agreement bench at one corner (the model's parameters from the extracted core, and the largest difference of the closed-loop magnitudes), then run the model alone for 30 s at both gains with the electrode offset drifting across its range and 50 Hz mains on the body. `make record` writes `doc/record.md` and `doc/plots/record.png`, lists any record that fails, and takes about 2 minutes; it runs outside CI:
 
