@@ -40,8 +40,9 @@ model: $(NETLIST)
 	mkdir -p build/model/$(CORNER)
 	cp $(MODEL_RUN)/cfoa.osdi $(MODEL_RUN)/params.inc $(MODEL_RUN)/header.spice build/model/$(CORNER)/
 
-# 30 s of the channel model, outside CI; run make model first at the same corner
-record:
+# 30 s of the channel model, outside CI, with the nominal kcm and that of the worst
+# of 8 CMRR mismatch samples; run make model first at the same corner
+record: $(NETLIST)
 	python3 scripts/record.py --corner $(CORNER)
 
 crossings: $(NETLIST)

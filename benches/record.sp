@@ -1,7 +1,8 @@
 * 30 s record of the channel model: drifting electrode offset and 50 Hz mains, right leg closed
 * Run by scripts/record.py in a folder of its own, which holds the corner's header,
 * the model parameters of that corner (params.inc), the compiled model (cfoa.osdi)
-* and case.inc with the gain pin level (gainv) and the offset's peak (vspan).
+* and case.inc with the gain pin level (gainv), the offset's peak (vspan) and the
+* common-mode share (kcmcase), either params.inc's kcm or that of the worst mismatch sample.
 .include header.spice
 .include params.inc
 .include case.inc
@@ -14,7 +15,7 @@ vgain gains 0 {gainv}
 rgain gains gain 1k
 vref vrefs 0 1.5
 rvref vrefs vref 10k
-xdut vdd 0 inp inn outp outn gain vref rld channel_model rz={rz} cz={cz} ri={ri} li={li} ro={ro} kcm={kcm}
+xdut vdd 0 inp inn outp outn gain vref rld channel_model rz={rz} cz={cz} ri={ri} li={li} ro={ro} kcm={kcmcase}
 cloadp outp 0 10p
 cloadn outn 0 10p
 
@@ -25,7 +26,11 @@ von en1 body pwl(0 {vspan/2} 15 {-vspan/2} 30 {vspan/2})
 vsp ep ep1 sin(0 0.5m 10)
 vsn en en1 sin(0 -0.5m 10)
 xelp ep inp electrode
-xeln en inn electrode
+xeln en en2 electrode
+
+* electrode imbalance: 51 kOhm || 47 nF more in the inn lead
+rimb en2 inn 51k
+cimb en2 inn 47n
 
 * right leg and body, with 100 V of 50 Hz mains coupled through 0.2 pF
 rprot rld rle 100k

@@ -9,6 +9,11 @@ fitted together by least squares, which gives each tone's amplitude:
   over that window's gain, as an rms value
 - the output and right-leg extremes over the whole record, against their ranges
 
+The record also runs the model with the common-mode gain of the worst mismatch
+sample of the CMRR bench. Its kcm is taken as the model bench takes the nominal
+one: the sample's common-mode-to-differential gain acm and its differential gain
+G, both at 50 Hz, give kcm = acm / (2 G), so the model's CMRR is 1 / (2 kcm).
+
 Every function raises RecordError when it cannot give an answer.
 """
 
@@ -121,6 +126,41 @@ def checks(found):
     ]
 
 
+def _response(path):
+    plots = [plot for plot in read(path) if "frequency" in plot and "vout" in plot]
+    if len(plots) != 1:
+        raise RecordError(f"{path}: {len(plots)} plots hold frequency and vout, one was expected")
+    plot = plots[0]
+    if not plot.is_complex:
+        raise RecordError(f"{path}: plot '{plot.name}' is real, an AC sweep was expected")
+    return plot.frequency(), plot["vout"]
+
+
+def sample_kcm(folder):
+    """(cmrr_db, kcm) of one mismatch sample from its cmrr_dm.raw and cmrr_cm.raw."""
+    try:
+        gain = figures_of.gain_at(*_response(folder / "cmrr_dm.raw"), MAINS_HZ)
+        acm = figures_of.gain_at(*_response(folder / "cmrr_cm.raw"), MAINS_HZ)
+    except ValueError as error:
+        raise RecordError(f"{folder}: {error}") from None
+    return float(20 * np.log10(gain / acm)), float(acm / (2 * gain))
+
+
+def worst_sample(parent, corner, count):
+    """(sample number, cmrr_db, kcm) of the sample of least CMRR among the count
+    folders parent/CORNER_sample_N that the CMRR bench wrote."""
+    found = []
+    for folder in parent.glob(f"{corner}_sample_*"):
+        number = folder.name.rsplit("_", 1)[1]
+        if not number.isdigit():
+            raise RecordError(f"{folder}: not a numbered sample")
+        found.append((int(number), *sample_kcm(folder)))
+    if len(found) != count:
+        raise RecordError(f"{parent}: {len(found)} samples at {corner}, {count} expected")
+    found.sort()
+    return min(found, key=lambda sample: sample[1])
+
+
 def read_record(path):
     """The vectors of a record's raw file."""
     names = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(rld)", "v(body)")
@@ -133,4 +173,5 @@ def read_record(path):
     return {name: np.real(plot[name]) for name in names}
 
 
-__all__ = ["RecordError", "RawError", "uniform", "tone", "figures", "checks", "read_record"]
+__all__ = ["RecordError", "RawError", "uniform", "tone", "figures", "checks", "sample_kcm",
+           "worst_sample", "read_record"]

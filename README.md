@@ -84,7 +84,7 @@ Run the closed-loop response, noise, CMRR and whole-channel transient at one cor
 
     make sim CORNER=typ
 
-Build the Verilog-A model and run its agreement bench at one corner (the model's parameters from the extracted core, and the largest difference of the closed-loop magnitudes), then run the model alone for 30 s at both gains with the electrode offset drifting across its range and 50 Hz mains on the body. `make record` writes `doc/record.md` and `doc/plots/record.png`, lists any record that fails, and takes about 2 minutes; it runs outside CI:
+Build the Verilog-A model and run its agreement bench at one corner (the model's parameters from the extracted core, and the largest difference of the closed-loop magnitudes), then run the model alone for 30 s at both gains with the electrode offset drifting across its range, one electrode imbalanced and 50 Hz mains on the body. Each gain runs with the model's nominal common-mode gain and with that of the worst of 8 CMRR mismatch samples, which `make record` draws at the same corner. `make record` writes `doc/record.md` and `doc/plots/record.png`, lists any record that fails, and takes about 2 minutes; it runs outside CI:
 
     make model CORNER=typ && make record
 

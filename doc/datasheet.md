@@ -75,7 +75,7 @@ The drawn core, both amplifiers mirrored about the gain network (1182 x 811 um):
 
 ![layout](plots/layout.png)
 
-The model's 30 s record at both gains (model, from `make record`; summary in doc/record.md): the outputs through the whole offset drift, the gain change across it, and the 50 Hz residue referred to the input, in 1 s windows:
+The model's 30 s record at both gains, each with the nominal and the worst-sample common-mode gain (model, from `make record`, summary in doc/record.md): the outputs through the whole offset drift, the gain change across it, and the 50 Hz residue referred to the input, in 1 s windows:
 
 ![record](plots/record.png)
 
@@ -87,7 +87,7 @@ model/cfoa.va is a Verilog-A model of one current-feedback amplifier, compiled b
 - Z node: Cz dvz/dt + (vz - vp)/Rz = in, where in is the current that leaves vn;
 - output: a follower of vz behind ro.
 
-In the gain-4 network it gives G / (1 + (Rf + ro)(1/Rz + s Cz)(1 + (ri + s Li) G/Rf)) to first order (the paper's equation 31 with Li of Section 5). model/channel.spice joins two of them with the gain network's own cell (cells/gain_net.spice) as `core_model`, and adds the right-leg loop as `channel_model`: the right-leg cell's rhigh averaging legs and 15.5 pF integrator about a behavioural OTA held at its design values (80 dB, 60 kHz unity gain), which are not extracted. Amplifier a takes +kcm and amplifier b -kcm, so the pair's common-mode-to-differential gain is 2 G kcm. The model is linear and continuous-time; it has no output limits, no noise and no offset.
+In the gain-4 network it gives G / (1 + (Rf + ro)(1/Rz + s Cz)(1 + (ri + s Li) G/Rf)) to first order (the paper's equation 31 with Li of Section 5). model/channel.spice joins two of them with the gain network's own cell (cells/gain_net.spice) as `core_model`, and adds the right-leg loop as `channel_model`: the right-leg cell's rhigh averaging legs and 15.5 pF integrator about a behavioural OTA held at its design values (80 dB, 60 kHz unity gain), which are not extracted. Amplifier a takes +kcm and amplifier b -kcm, so the pair's common-mode-to-differential gain is 2 G kcm. The model is linear and continuous-time; it has no output limits, no input capacitance, no noise and no offset.
 
 To use it, load the compiled model in the deck's .control section and include the kit's models for the gain network and the right-leg cell:
 
@@ -118,6 +118,8 @@ The parameters come from the model bench (benches/model.py, measure/model.py) on
 | Model agreement, 1 Hz to 20 kHz, gain 4 | 0.114 | 0.082 | 0.163 | dB |
 
 The table is from the sign-off run (extracted core). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is 44.8 kOhm at typ, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 91.1 dB of CMRR, which is 7.6 dB more common-mode gain than the model has at typ (98.6 dB).
+
+The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the inn electrode, the one-lead imbalance of the common-mode rejection tests of the ECG standards (IEC 60601-2-47, ANSI/AAMI EC13), because the electrodes of a patch are never matched. It runs each gain with the nominal kcm and with the kcm of the least-CMRR sample of an 8-sample mismatch run of the CMRR bench at the same corner, taken as acm / (2 G) from that sample's 50 Hz responses, and lists both values.
 
 ## Application circuit
 
