@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.raw import read  # noqa: E402
+
 ROOT = Path.cwd()
 
 CORE = [("channel", "xcore")]
@@ -189,7 +192,7 @@ def broken_channel(blocks, loop, top_nodes):
     return lines, child, ports, drive, load
 
 
-def deck(loop, header, netlist, blocks, drawn):
+def deck(loop, header, netlist, blocks, drawn, guess=None):
     name, path, block, net, devices, side, gain = loop
     top_nodes = "vdd 0 inp inn outp outn gain vref iref rld".split()
     lines, top, ports, drive, load = broken_channel(blocks, loop, top_nodes)
@@ -212,10 +215,16 @@ def deck(loop, header, netlist, blocks, drawn):
     body += ["xpatient inp inn rld body patient"]
     body += [
         ".nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5" + (DRAWN_GUESS if drawn else ""),
+        *([f".include {guess}"] if guess else []),
+        # KLU, where the default sparse solver stalled the operating point of a loop
+        # deck at most crossings (note on operating-point convergence)
+        ".options klu",
         f"vprobe {drive} {load} dc 0 ac 1",
         f"iprobe 0 {load} dc 0 ac 0",
         ".control",
         "set num_threads=1",
+        "op",
+        f"write op_{name}.raw",
         "* voltage and current injection, combined as t = (tv ti - 1) / (tv + ti + 2)",
         "ac dec 20 10 100meg",
         f"let tv = -v({drive})/v({load})",
@@ -250,6 +259,28 @@ def simulate(folder, name, text):
     if code != 0 or errors or not (folder / f"stab_{name}.raw").exists():
         raise StabilityError(f"ngspice failed on stab_{name}.sp: {errors[:3]}, see {log}")
     return "Transient op started" in content
+
+
+def save_guess(folder, name, path):
+    """Writes every node voltage of the loop's operating point as a .nodeset file for
+    the later loops at the same gain pin, but for the broken nets, which differ
+    between the decks."""
+    plots = [plot for plot in read(folder / f"op_{name}.raw")]
+    if len(plots) != 1:
+        raise StabilityError(f"op_{name}.raw: {len(plots)} plots, one operating point expected")
+    plot = plots[0]
+    lines = []
+    for vector, kind in zip(plot.names, plot.types):
+        node = vector.lower()
+        if kind.lower() != "voltage" or "brk_" in node or "#" in node:
+            continue
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        parts = node.split(".")
+        if len(parts) > 1 and not re.fullmatch(r"xdut(\.x\w+)*\.\w+", node):
+            continue
+        lines.append(f".nodeset v({node})={float(plot.data[vector][0]):.6g}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def run(folder, name, text):
@@ -294,9 +325,17 @@ def main():
     for top in tops:
         blocks.update(subckts((ROOT / "cells" / f"{top}.spice").read_text()))
     loops = LOOPS if "cfoa" in blocks else LOOPS_FLAT
+    # the loops share one operating point for each setting of the gain pin, so the
+    # first loop's point is every later loop's starting guess: from the typical
+    # guesses alone some rail loops at some corners found no operating point
+    guesses = {}
     try:
         for loop in loops:
-            run(folder, loop[0], deck(loop, header, netlist, blocks, drawn))
+            gain = loop[-1]
+            run(folder, loop[0], deck(loop, header, netlist, blocks, drawn, guesses.get(gain)))
+            if gain not in guesses:
+                guesses[gain] = folder / f"stab_guess_{'high' if gain == 'vdd' else 'low'}.inc"
+                save_guess(folder, loop[0], guesses[gain])
     except StabilityError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

@@ -20,20 +20,26 @@ xrprs vdd prs vss rhigh w=0.5u l=110u b=0
 * block currents, 0.5u each into the blocks' n references
 xmoa px1 prq pas vdd sg13_hv_pmos w=10u l=10u
 xroa vdd pas vss rhigh w=0.5u l=110u b=0
-xmoac iba prp px1 vdd sg13_hv_pmos w=10u l=2u
+xmoac ha prp px1 vdd sg13_hv_pmos w=10u l=2u
+xmoah iba vss ha vdd sg13_hv_pmos w=10u l=2u     ; gate at vss keeps ha a vtp above vss while iba starts low
 xmob px2 prq pbs vdd sg13_hv_pmos w=10u l=10u
 xrob vdd pbs vss rhigh w=0.5u l=110u b=0
-xmobc ibb prp px2 vdd sg13_hv_pmos w=10u l=2u
+xmobc hb prp px2 vdd sg13_hv_pmos w=10u l=2u
+xmobh ibb vss hb vdd sg13_hv_pmos w=10u l=2u
 xmor px3 prq prr vdd sg13_hv_pmos w=10u l=10u
 xror vdd prr vss rhigh w=0.5u l=110u b=0
-xmorc ibr prp px3 vdd sg13_hv_pmos w=10u l=2u
+xmorc hr prp px3 vdd sg13_hv_pmos w=10u l=2u
+xmorh ibr vss hr vdd sg13_hv_pmos w=10u l=2u
 
 * output-pair replica: one q3 instance at iq/4 and an m2 copy at its vbe
 xmoq px4 prq pqs vdd sg13_hv_pmos w=2.5u l=10u    ; 0.125u, one q3 instance's share
 xroq vdd pqs vss rhigh w=0.5u l=440u b=0
-xmoqc qr prp px4 vdd sg13_hv_pmos w=2.5u l=2u
+xmoqc hq prp px4 vdd sg13_hv_pmos w=2.5u l=2u
+xmoqh qr vss hq vdd sg13_hv_pmos w=2.5u l=2u
 xqr qr qr vss vss npn13G2 selft=0                  ; selft off: uW dissipation heats by mK
-xmr2 r2d qr r2m vss sg13_hv_nmos w=20u l=20u       ; same size and stack as m2
+xcpqr qr vdd cap_cmim w=18u l=18u                 ; precharge, the 0.125u replica takes 20 us to charge the m2 copy gates
+xmr2h r2d vdd hn vss sg13_hv_nmos w=10u l=2u      ; gate at vdd keeps hn a vtn below vdd while qr starts low
+xmr2 hn qr r2m vss sg13_hv_nmos w=20u l=20u        ; same size and stack as m2
 xmr2s r2m qr vss vss sg13_hv_nmos w=20u l=20u
 xrr2 r2q r2d vss rhigh w=0.5u l=110u b=0
 xmr2pc r2q r2d r2x vdd sg13_hv_pmos w=10u l=2u
@@ -41,10 +47,12 @@ xmr2p r2x r2q r2p vdd sg13_hv_pmos w=10u l=10u
 xrr2p vdd r2p vss rhigh w=0.5u l=440u b=0         ; degeneration for flicker noise of the m2 replica outputs
 xmo2a px5 r2q p2a vdd sg13_hv_pmos w=10u l=10u
 xro2a vdd p2a vss rhigh w=0.5u l=440u b=0
-xmo2ac i2a r2d px5 vdd sg13_hv_pmos w=10u l=2u
+xmo2ac h2a r2d px5 vdd sg13_hv_pmos w=10u l=2u
+xmo2ah i2a vss h2a vdd sg13_hv_pmos w=10u l=2u
 xmo2b px6 r2q p2b vdd sg13_hv_pmos w=10u l=10u
 xro2b vdd p2b vss rhigh w=0.5u l=440u b=0
-xmo2bc i2b r2d px6 vdd sg13_hv_pmos w=10u l=2u
+xmo2bc h2b r2d px6 vdd sg13_hv_pmos w=10u l=2u
+xmo2bh i2b vss h2b vdd sg13_hv_pmos w=10u l=2u
 
 * wire load estimates
 cwq qr vss 10f

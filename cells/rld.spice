@@ -4,6 +4,7 @@
 * The ib pin sits two gate-source drops above vss (1.35 to 1.7 v over the
 * corners) because xmbc also biases the class-ab control.
 xmbc ib ib nb vss sg13_hv_nmos w=4u l=2u ng=1 ; wide, keeps the pin low
+xcpib ib vdd cap_cmim w=8u l=8u ; precharge at a fast supply ramp, 0.1 pF against 0.2 pF of gates
 xmb nb nb vss vss sg13_hv_nmos w=2u l=4u ng=2 ; two mirror units at 0.5 ua
 xmt tail nb vss vss sg13_hv_nmos w=1u l=4u ng=1 ; one unit, 0.25 ua tail
 xmr bp nb vss vss sg13_hv_nmos w=1u l=8u ng=1 ; double length, 0.125 ua
@@ -25,9 +26,19 @@ xmfp xn bp xp xp sg13_hv_pmos w=2u l=4u ng=1 ; about half the control current
 xmfn xp ib xn vss sg13_hv_nmos w=1u l=4u ng=1 ; density of xmbc
 xman xn nb vss vss sg13_hv_nmos w=1u l=8u ng=1 ; double length, 0.125 ua
 
+* drive limits
+* With the body pulled to a rail the integrator drives xp or xn to the other one.
+* Each is held about a threshold inside it, so that the output pair and the
+* devices on xp and xn never see the whole supply.
+xmlp vss bp xn xn sg13_hv_pmos w=1u l=4u ng=1 ; xn below bp + vtp, off in normal use
+xmln vdd ib xp vss sg13_hv_nmos w=1u l=4u ng=1 ; xp above ib - vtn, off in normal use
+
 * output stage
-xm5 rld xp vdd vdd sg13_hv_pmos w=5.2u l=4u ng=1 ; 0.7 ua idle
-xm8 rld xn vss vss sg13_hv_nmos w=2.6u l=4u ng=1 ; density of xmb
+* cascodes on both sides, since the right-leg output reaches either rail with the body
+xm5 pc xp vdd vdd sg13_hv_pmos w=5.2u l=4u ng=1 ; 0.7 ua idle
+xm5c rld bp pc pc sg13_hv_pmos w=10.4u l=4u ng=1 ; twice xm5, keeps xm5 in saturation
+xm8c rld ib nc vss sg13_hv_nmos w=5.2u l=4u ng=1 ; twice xm8, keeps xm8 in saturation
+xm8 nc xn vss vss sg13_hv_nmos w=2.6u l=4u ng=1 ; density of xmb
 
 * miller compensation
 xcc xp rld cap_cmim w=52u l=52u ; 4 pf, unity gain near 60 khz

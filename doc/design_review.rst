@@ -188,3 +188,83 @@ Halving every unit of the gain network (Rf 150 kOhm, Rg 300 kOhm at gain 2), wit
      - None in the circuit. The margin is measured on the extracted core.
      - Row ``bandwidth_gain4`` on the extracted core: 26.95 kHz at slow.
      - covered
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, its sign-off and the Verilog-A model were reviewed as a new user would meet them, on a clean clone. Four findings came out of it. RV13, the floorplan of the core, belongs to the drawing of the remaining blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV9
+     - At fast (3.6 V, 70 C) with one input held at vss and the body driven below ground, the vfn sense device saw 3.82 V gate to drain, and the output followers 3.60 V drain to source, against the 3.3 V rating. 33 of 286 MOS devices exceeded 3.3 V at some time: while an input sat at a rail, for about 12 us at start-up, and for 0.4 us at a gain toggle.
+     - serious
+     - The rule of the architecture (section "Device ratings") applied to every block: each input is held about 0.3 V inside the rails behind 25 kOhm; limits on both sense drains, returning through a diode on each side; a series device with its gate at a rail on the vfp level shift, the balance current, the bias outputs and the M2 replica; drain cascodes on the class-AB followers; the right-leg OTA's xp and xn held inside the rails with both output devices cascoded; and a precharge capacitor on every bias line, so that a fast supply ramp does not leave a line at a rail while its 0.5 uA charges the gate load (design note on gate oxide and drain stress, attempts 4 to 6).
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at the three corners, and the stress bench at every crossing (doc/crossings.md).
+     - covered
+   * - RV10
+     - At the sf_hot_high crossing the start-up bench took its final values from a separate operating point, which failed, and so found no settling time.
+     - serious (verification)
+     - The bench takes its final values from the end of its own 6 ms transient, requires them to hold within 5 mV over the last millisecond and to lie in the working window, and measures settling against them.
+     - Row ``startup`` at the three corners and the start-up bench at every crossing.
+     - covered
+   * - RV11
+     - The current-feedback loop held 46.5 degrees at fast and 44.95 degrees at the slow_bcs crossing, and the ratings change moved every loop again.
+     - moderate
+     - Cz raised from 21 to 24 pF and the rail-loop capacitors lowered by a quarter (6 and 13 pF), so that the rail loops run further ahead of the current-feedback loop. The bootstrap capacitors stay on the pin side of the input resistor.
+     - The project's row ``cfoa_margin`` (at least 50 degrees) beside the specification's 45, at the three corners, and the stability bench at every crossing.
+     - covered
+   * - RV12
+     - The 30 s record used balanced electrodes and the nominal common-mode gain, so its 50 Hz residue said nothing.
+     - minor
+     - One lead carries an extra 51 kOhm parallel 47 nF, as the datasheet states, and the model runs with the common-mode gain of the worst sample of a CMRR mismatch run as well as the nominal one.
+     - ``make record``, both cases listed in doc/record.md.
+     - covered
+
+Review of the device-ratings change
+-----------------------------------
+
+The change for RV9 was given to a reviewer who had not worked on it, with the specification, the architecture and the netlist change, before the core was drawn again. The reviewer ran eight schematic simulations of its own at fast and slow (the stress and start-up benches, loop-gain decks built from the stability bench, a DC sweep and a 2 ms supply ramp) and hand calculations. The clamp references leave the whole input range untouched at every corner (the clamp current stays below 0.13 pA from 1.0 to 2.1 V at slow), the two input resistors add 0.7 uVrms of noise at 70 C, the resistor mismatch converts about 3e-8 of the 50 Hz common mode, the gain drive follows a 1 us edge within 1 us, the precharge capacitors pass 0.3 nA per volt of 100 Hz ripple into a 0.5 uA line, and start-up at slow settles in 402 us. Three findings came out of it. A further fault was found on the first extraction of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RC1
+     - With 100 kOhm in front of the diamond, the rail loops fell from 54.9 to 45.4 degrees and the current-feedback loop from 61.6 to 57.2 degrees at fast (gain 4, schematic), because the diamond's bootstrapped gate capacitance then sees a source impedance inside both loops.
+     - major
+     - 25 kOhm, with the bootstrap capacitors on the pin side, together with the capacitor changes of RV11.
+     - Rows ``cfoa_stability``, ``cfoa_margin`` and ``rail_stability``.
+     - covered
+   * - RC2
+     - The gain drive's clamp of four PMOS diodes conducted in normal operation: 14 nA into cm at 1.5 V and about 30 nA at 1.25 V, at fast.
+     - minor
+     - The clamp was removed. Its resistor and diode nodes carry no current at rest, and the gain-2 operating point of the bandwidth bench at fast was lost with them in place (note on operating-point convergence). Without the clamp the stress bench at fast keeps every gain-network device at or below 3.09 V, because the input clamps and the bias precharge bring cm up during the supply ramp.
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage``, and the bandwidth rows at fast.
+     - covered
+   * - RC3
+     - The drain cascode of the NMOS output follower, with its body on vss, left 50 mV of vds - vdsat to that follower at 1.92 V at slow.
+     - minor
+     - The cascode sits in an isolated well with its body on its source.
+     - None of its own: row ``output_source_margin`` reads the followers' current sources only. The reviewer's DC sweep at slow found the margin, and no run since has repeated it.
+     - fixed, no row
+   * - RC4
+     - On the first extraction, the nodes hi and lo, which return the limit currents, floated with no current and ran next to the gain drive's wiring (115 fF to the clamped gain node). A gain toggle kicked them past the rails (4.24 V and -0.69 V), so the limit devices saw 3.46 V, and the stability bench lost its operating point.
+     - serious
+     - The two diodes carry a standing 1 uA through 2.4 MOhm of rhigh between hi and lo, and each node holds 1.5 pF. Resistors from each node to its own rail were tried first, but they carried no current at rest and, with the four-unit input resistor, stalled the operating points of the bandwidth, right-leg and channel benches at fast. Weak MOS pulls to the rails came next, but at the cold crossings they left the nodes nearly floating again and the loop benches lost their operating points (note on operating-point convergence).
+     - Rows ``hv_drain_voltage`` and ``cfoa_stability`` on the extracted core.
+     - covered

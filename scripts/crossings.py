@@ -18,6 +18,9 @@ COMMAND = "signoff sim crossings/turmic.toml BENCH --corner CROSSING -j 1"
 BENCHES = [
     ("stability", "loops",
      "The only bench of the current-feedback, rail and right-leg OTA loop margins."),
+    ("stress", "device ratings",
+     "The only bench of the hv MOS gate and drain stress: start-up, gain toggles, a lead off "
+     "and an input held at either rail."),
     ("rails", "rails and output pair",
      "A DC sweep, the shortest bench of rail tracking, Q3 collector-emitter voltage and "
      "output-pair current. The stress bench also reaches Q3 but runs a long transient."),

@@ -9,7 +9,7 @@ Each figure on this page names its source. "Extracted core" means transistors, w
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | one rail |
-| inp, inn | input | 1.25 to 1.75 V in operation, 0 V to vdd tolerated | electrode inputs |
+| inp, inn | input | 1.25 to 1.75 V in operation, 0 V to vdd tolerated | electrode inputs, each through 25 kOhm on chip and clamped about 0.3 V inside the rails |
 | outp, outn | output | 1.08 to 1.92 V, 10 pF each | differential output |
 | gain | digital input | 0 or vdd | low for gain 2, high for gain 4 |
 | vref | input | 1.5 V | right-leg reference |
@@ -24,7 +24,7 @@ Each figure on this page names its source. "Extracted core" means transistors, w
 | Temperature | 0 to 70 C |
 | Input common mode | 1.25 to 1.75 V in operation (the right-leg loop holds it near 1.4 V) |
 | Electrode offset | ±300 mV at gain 2, ±150 mV at gain 4, split between the two electrodes |
-| Electrodes | 51 kOhm parallel 47 nF each, balanced |
+| Electrodes | 51 kOhm parallel 47 nF each; the benches use balanced electrodes, and the model's record adds 51 kOhm parallel 47 nF to one lead |
 | Output load | 10 pF on each output |
 | iref | 1 uA into the pin, from a high-impedance source |
 | vref | 1.5 V through 10 kOhm or less |
@@ -71,7 +71,7 @@ Whole channel through the electrode models at gain 4, with 150 mV of split offse
 
 ![channel](plots/channel.png)
 
-The drawn core, both amplifiers mirrored about the gain network (1182 x 811 um):
+The drawn core, both amplifiers mirrored about the gain network (1835 x 823 um):
 
 ![layout](plots/layout.png)
 
@@ -131,7 +131,7 @@ The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the
                                               0 (gain 2) or vdd (gain 4) -- gain
                                                       3.0 to 3.6 V ------ vdd, 0 V -- vss
 
-The right-leg loop integrates the mean of the two outputs against vref and drives the body through the 100 kOhm resistor, which also limits the current into the body if the rld pin reaches a rail. With the 200 pF of a body to ground, that resistor sets a pole near 8 kHz, above the loop's 1.4 to 3.1 kHz crossover (extracted core). The body settles about 0.1 V below vref, by the diamond's own offset. The outputs are DC-coupled: the electrode offset appears at the outputs times the gain, within 1.08 to 1.92 V over the offset range. The electrodes should be balanced: the common-mode rejection figures assume equal electrode impedances.
+The right-leg loop integrates the mean of the two outputs against vref and drives the body through the 100 kOhm resistor, which also limits the current into the body if the rld pin reaches a rail. With the 200 pF of a body to ground, that resistor sets a pole near 8 kHz, above the loop's 1.4 to 3.1 kHz crossover (extracted core). The body settles about 0.1 V below vref, by the diamond's own offset. The outputs are DC-coupled: the electrode offset appears at the outputs times the gain, within 1.08 to 1.92 V over the offset range. The common-mode rejection figures assume equal electrode impedances. An imbalance turns part of the body's common mode into a differential input, and the right-leg loop keeps that common mode small (the record, doc/record.md).
 
 ## Changes from the bipolar original
 

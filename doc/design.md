@@ -11,7 +11,7 @@ The channel follows the plan of the Turmic architecture document: two current-fe
 | vfp rail | sense: two hv PMOS 20/20 in series at 0.15 uA; level-shift PMOS 2/10 at 1 uA; pass and copy hv PMOS 80/10 over 80 kOhm rppd | Vf 0.78 V, rail current 0.88 uA |
 | vfn rail | sense hv NMOS 1/10 at 0.15 uA; level-shift NMOS 2/10 at 1 uA; pass and copy hv NMOS 40/10 over 150 kOhm rppd | Vf 0.76 V, rail current 0.88 uA |
 | Mirrors | resistor-biased wide-swing cascodes, every mirror device but the output drivers over rhigh degeneration (0.15 V, and 0.3 V on the two sense-current mirrors) | |
-| Z node | floating cascodes on both copies, Cz three 68 x 68 um cap_cmim (about 21 pF) | |
+| Z node | floating cascodes on both copies, Cz three 76 x 76 um cap_cmim (about 26 pF) | |
 | Output | class-AB MOS follower, 4x output devices, driven by 0.5 uA sources in weak inversion (80/2 PMOS and 40/2 NMOS) from references of their own | |
 | Clamp | two diode-connected stages of four npn13G2 in parallel from vfp to vn | off while tracking |
 
@@ -22,7 +22,7 @@ The current-feedback amplifier departs from the plan in these points:
 - **M2's bias sink.** It is a cascoded vss-referenced mirror of a replica current, not a source inside the rails. An equal current, mirrored from the same reference, is returned into vfn. The pass devices therefore carry it on both rails, and the Z node sees only the mismatch of the two mirrors.
 - **The replica.** It is one npn13G2 at a quarter of IQ, which is one Q3 instance's share, driving the gate of a copy of M2 with its source on vss. M2's gate-source voltage then equals Q3's base-emitter voltage at the design IQ. M4 is twice M1 at twice the current, so the loop Vsg(M1) + Vgs(M2) = Vbe(Q3) + Vsg(M4) holds IQ at twice I1 whatever the NMOS threshold. The plan names an hv PMOS for the replica; the NMOS copy of M2 is what cancels the NMOS threshold against the Vbe. A scratch operating-point run of one amplifier with the bias block, outside the sign-off configuration, gave IQ between 0.46 and 0.48 uA at tt, ss, ff, sf and fs at 0 C and 70 C, while the M2 current moved from 0.12 to 0.65 uA. The rails bench repeats this at the three locked corners.
 - **The copy cascodes.** Their gates come from replica diodes at the rails, not from vp. The note on the right-leg latch explains why.
-- **Compensation of the rail loops.** Each loop has a series RC (50 kOhm rppd with 7 pF on vfp and 15 pF on vfn) at the sense drain. Bootstrap capacitors (about 1 pF) from each rail to vp hold the rails to the input above the loop bandwidth. Cz is larger than the bandwidth alone needs, so that the current-feedback loop crosses over below the rail loops (see the note on the rail loop margin).
+- **Compensation of the rail loops.** Each loop has a series RC (50 kOhm rppd with 7 pF on vfp and 14 pF on vfn) at the sense drain, each capacitor split between the two rails so that the sense drains start near mid-supply. Bootstrap capacitors (about 1 pF) from each rail to the input pin, ahead of the input resistor, hold the rails to the input above the loop bandwidth. Cz is larger than the bandwidth alone needs, so that the current-feedback loop crosses over below the rail loops (see the note on the rail loop margin).
 - **Supply current.** Each amplifier takes about 6 uA, against 4.4 uA in the plan. Most of the difference is the 1 uA level-shift followers, which keep the rail loops ahead of the current-feedback loop with the large pass and copy devices. The channel stays well inside the 30 uA limit.
 - **Vf.** The rail offset is 0.76 to 0.78 V at the typical corner, below the 0.85 to 0.95 V of the plan. The sense devices grew for noise, and the degenerated sense mirrors run them at 0.15 uA. The M1 bias source therefore has about 0.14 V across it, and I1 stays within a few percent of the sense current. Rail tracking, the Q3 band and IQ hold at the three corners (see the rails bench).
 
@@ -39,6 +39,24 @@ An NMOS-input Miller OTA (4 pF Miller capacitor) with a class-AB output integrat
 ## Bias (cells/bias.spice)
 
 Every mirror is a resistor-biased wide-swing cascode: one rhigh resistor in the diode branch sets about 0.15 V across every mirror device. The network delivers 0.5 uA into each block's own n reference (both amplifiers and the right-leg OTA), 0.125 uA into the replica npn13G2, and the replica's M2 current into each amplifier.
+
+## Device ratings
+
+The hv MOS devices are rated 3.3 V and the supply reaches 3.6 V. Every node that can reach a rail under a fault, at start-up or at a gain toggle is either held inside the rails or has a stacked device between it and the far rail. The stress bench checks every device through start-up, gain toggles, a lead off and an input held at each rail (design note on gate oxide and drain stress).
+
+| Block | Node | Protection |
+|---|---|---|
+| Amplifier | input | 25 kOhm rppd in front of the diamond (vi), clamped by one device on each side to about 0.3 V inside the rails, referenced to two diodes fed 0.25 uA |
+| Amplifier | sense drains nsp and nsn | limits at ib - vtn and pbp + vtp, off while the rails track |
+| Amplifier | limit and clamp returns hi and lo | a diode to each rail with a standing 1 uA through 2.4 MOhm between them, and 1.5 pF each, so that no limit device spans the supply |
+| Amplifier | vfp level shift, balance current | a series PMOS with its gate at vss |
+| Amplifier | class-AB followers | drain cascodes with gates on oar and ocr, the NMOS one in its own well |
+| Amplifier | bias lines ib, i2, ocr, pbp, pqp, oar | 0.5 pF to the rail opposite each diode, so that a fast supply ramp brings each line near its operating point |
+| Gain network | switch drive | none added: the drive is referenced to cm, and the input clamps and the bias precharge bring cm up during the supply ramp |
+| Bias | block outputs, replica | a series device with its gate at the far rail; 0.5 pF precharge on the replica diode |
+| Right-leg OTA | xp, xn and the output | xp and xn held a threshold inside the rails, both output devices cascoded, 0.1 pF precharge on ib |
+
+The input resistor is 25 kOhm rather than 100 kOhm. Behind 100 kOhm the diamond's bootstrapped gate capacitance cost the rail loops 9 degrees and the current-feedback loop 4 degrees, and the bootstrap capacitors therefore stay on the pin side of the resistor. The two resistors add about 0.35 uVrms of noise over 0.5 to 150 Hz.
 
 ## Simulation settings
 

@@ -10,15 +10,15 @@ Each gain is recorded twice, with the model's nominal kcm and with the kcm of th
 
 | Case | kcm | Model CMRR, 1 / (2 kcm) | Source |
 |---|---|---|---|
-| nominal kcm | 5.842e-06 | 98.6 dB | `make model CORNER=typ`, the model bench on the nominal extracted core |
-| worst-sample kcm | 1.164e-05 | 92.7 dB | sample 3, the least CMRR of the 8 samples of `signoff sim signoff/turmic.toml cmrr --corner typ --samples 8 --out build/record/cmrr` (extracted core) |
+| nominal kcm | 5.214e-06 | 99.6 dB | `make model CORNER=typ`, the model bench on the nominal extracted core |
+| worst-sample kcm | 1.464e-05 | 90.7 dB | sample 3, the least CMRR of the 8 samples of `signoff sim signoff/turmic.toml cmrr --corner typ --samples 8 --out build/record/cmrr` (extracted core) |
 
 ## Nominal kcm, gain 2, electrode offset drifting from -300 to +300 mV and back
 
 | Check | Met | Figure |
 |---|---|---|
 | gain across the drift | yes | +0.0000 % from the gain at zero offset (at most ±1 %) |
-| 50 Hz residue, input-referred | yes | 0.000209 uVrms at most (below 8 uVrms) |
+| 50 Hz residue, input-referred | yes | 0.000204 uVrms at most (below 8 uVrms) |
 | output range | yes | 1.200 to 1.801 V (port range 1.08 to 1.92 V; rails 0 and 3.3 V) |
 | right-leg output range | yes | 1.499 to 1.501 V (within 0.3 V of neither rail) |
 
@@ -29,7 +29,7 @@ Gain 2.00000 to 2.00000, right-leg output 1.499 to 1.501 V.
 | Check | Met | Figure |
 |---|---|---|
 | gain across the drift | yes | -0.0000 % from the gain at zero offset (at most ±1 %) |
-| 50 Hz residue, input-referred | yes | 0.000459 uVrms at most (below 8 uVrms) |
+| 50 Hz residue, input-referred | yes | 0.00045 uVrms at most (below 8 uVrms) |
 | output range | yes | 1.199 to 1.801 V (port range 1.08 to 1.92 V; rails 0 and 3.3 V) |
 | right-leg output range | yes | 1.499 to 1.501 V (within 0.3 V of neither rail) |
 
@@ -40,7 +40,7 @@ Gain 3.99873 to 3.99873, right-leg output 1.499 to 1.501 V.
 | Check | Met | Figure |
 |---|---|---|
 | gain across the drift | yes | +0.0000 % from the gain at zero offset (at most ±1 %) |
-| 50 Hz residue, input-referred | yes | 0.000377 uVrms at most (below 8 uVrms) |
+| 50 Hz residue, input-referred | yes | 0.000474 uVrms at most (below 8 uVrms) |
 | output range | yes | 1.200 to 1.801 V (port range 1.08 to 1.92 V; rails 0 and 3.3 V) |
 | right-leg output range | yes | 1.499 to 1.501 V (within 0.3 V of neither rail) |
 
@@ -51,7 +51,7 @@ Gain 2.00000 to 2.00000, right-leg output 1.499 to 1.501 V.
 | Check | Met | Figure |
 |---|---|---|
 | gain across the drift | yes | -0.0000 % from the gain at zero offset (at most ±1 %) |
-| 50 Hz residue, input-referred | yes | 0.000631 uVrms at most (below 8 uVrms) |
+| 50 Hz residue, input-referred | yes | 0.000728 uVrms at most (below 8 uVrms) |
 | output range | yes | 1.199 to 1.801 V (port range 1.08 to 1.92 V; rails 0 and 3.3 V) |
 | right-leg output range | yes | 1.499 to 1.501 V (within 0.3 V of neither rail) |
 

@@ -18,5 +18,18 @@ Each attempt was run with the stress bench at the fast corner, in a copy of the 
 
 After attempt 2 the gate figure is set by the right-leg output pair (3.56 V), and after attempt 3 the drain figure by the right-leg output device xm5 and by the vfn level shift during start-up (3.60 V and 3.597 V). None of the three attempts meets either limit, and each one adds devices to the core. None is kept in the design. The first cut's devices stay, and both rows stay on signoff/pending with the figures of the current run.
 
-## What would meet the rows
-Every node that swings from rail to rail needs a stacked device on both sides, or a clamp that holds it about 0.3 V inside the rails. That covers the Z node and output followers of both amplifiers, the two sense and level-shift chains, the right-leg output stage, and the bias block's cascodes during start-up. It is a change of the architecture and needs its own review.
+## Attempts on the rule of the architecture
+The architecture then took one rule for every block (the architecture document, section "Device ratings"): a node that can reach one rail is held a few hundred millivolts inside it, or the devices between it and the other rail are stacked. Attempts 4 to 6 apply it. Each was run with the stress bench at the fast corner, on the extracted core where the attempt was drawn and on the schematic otherwise.
+
+| Attempt | Change | Gate | Drain | Outcome |
+|---|---|---|---|---|
+| 4 | drain cascodes on both class-AB followers (gates oar and ocr), compensation capacitors split between the rails, and a clamp on each side of the Z node with its gate on vp | 3.92 V | 3.72 V (extracted) | the followers and the start-up of the vfn level shift were mended, but each Z clamp had its gate at vp and its drain at a rail, so it saw the whole supply itself; 26 devices above 3.2 V |
+| 5 | the Z clamps removed; each input reaches the diamond through 100 kOhm of rppd and is clamped inside the rails by one device on each side, referenced to two diodes; limits on both sense drains; a drain device on the vfp level shift | 3.56 V | 3.59 V (extracted) | every core device within 3.3 V while an input is held at a rail, except the balance-current cascode (3.42 V at start-up); 15 devices still above 3.3 V, among them the whole right-leg output stage while the body is held at a rail, the bias block's output cascodes at start-up and, on the schematic, every cascode between a bias line and the far rail during the 5 to 15 us that the 0.5 uA references take to charge their gate loads |
+| 6 | attempt 5, plus: each limit and clamp returns its current through a diode, so none spans the supply; each bias line has a capacitor to the rail opposite its diode (precharge); the gain pin reached the switches through 0.5 MOhm and was held at most four PMOS diodes above cm (later removed, see the design review, RC2); the bias outputs and the M2 replica have a series device with its gate at a rail; the right-leg OTA holds xp and xn a threshold inside the rails and cascodes both output devices; the balance current has a series device with its gate at vss | 3.08 V | 3.21 V (schematic) | met on the schematic; the extraction then showed two faults, mended as the section below says |
+
+The 100 kOhm input resistor of attempt 5 cost the rail loops 9 degrees and the current-feedback loop 7 degrees at fast, because the bootstrapped gate capacitance of the diamond and the sense devices then sees a source impedance inside both loops. Attempt 6 takes 25 kOhm (4 degrees and 2 degrees with the bootstrap capacitors on the pin side), which still limits the clamp current to about 15 uA with an input tied to a rail.
+
+## Fix
+Attempt 6 is the design. The extracted figures at the three corners and the crossings are in the README and doc/crossings.md. Two faults of its first extraction were mended before it was signed off (design review, RC4). The nodes hi and lo, which return the limit and clamp currents, floated when no current flowed. They ran beside the gain drive's wiring and a gain toggle kicked them to 4.24 V and -0.69 V. The two diodes now carry a standing 1 uA through 2.4 MOhm of rhigh from hi to lo, so that hi sits a diode below vdd and lo a diode above vss, and each node holds 1.5 pF. A standing 0.1 uA from each node to the far rail was tried first, but its own sink then sat between the node and the far rail and saw 3.82 V at a toggle. Resistors from each node to its own rail came next, but they carried no current at rest and stalled the operating points of the closed-loop benches at fast, and weak MOS pulls in their place did the same at the cold crossings.
+
+The largest figures left are on the sense chains while an input is held at a rail (about 3.1 to 3.2 V drain to source at fast), where the sense drain sits at its limit and the rail follows the clamped input. Gate-to-bulk voltage reaches 3.6 V on the PMOS devices whose gates sit at vss, but those are in inversion, so their oxide sees the channel at the source potential.

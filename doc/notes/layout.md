@@ -37,7 +37,7 @@ The isolbox is not in the schematic, so the isolation junctions are neither extr
 | M1 bias and vfp sense | xmb1 with xmsp, xmb1s with xmsps | two units each, ABBA in the shared row |
 | input followers | xm1 of A and B, xm2 and xm2s of A and B | two units each, ABBA in the middle column |
 
-The dummies have every terminal on vss. LVS drops them as shorted devices and reports the 246 devices of the schematic.
+The dummies have every terminal on vss. LVS drops them as shorted devices and reports the 310 devices of the schematic.
 
 ## Probes and the extracted netlist
 
@@ -51,11 +51,11 @@ The extraction sees no selft, so the npn13G2 of signoff's netlist carry the kit'
 
 | Check | Result |
 |---|---|
-| size | 1181.8 x 810.5 um |
+| size | 1834.8 x 823.3 um |
 | DRC (kit deck, density and antennas aside) | no violation |
-| LVS | 246 devices and 11 ports match |
-| extracted wiring capacitance | 19.4 pF in all |
-| gain-4 bandwidth of the core alone, extracted | 29.1 kHz at slow, 30.7 kHz at most |
+| LVS | 310 devices and 11 ports match |
+| extracted wiring capacitance | 36.1 pF in all |
+| gain-4 bandwidth of the core alone, extracted | 23.6 kHz at fast, 24.3 kHz at most |
 | layout fault (no Via2 on the gain pin's side column) | caught by LVS |
 | LU.b and wide-metal spacing (layout/rules.py) | no violation |
 

@@ -13,3 +13,15 @@ The signoff configuration runs every simulation with itl1=500 and gmin=1e-15. Wi
 After the output drivers were degenerated, Newton failed in most benches at gain 2 and in some at gain 4. The transient fallback then returned wrong points: a 1.4 Hz bandwidth, a 13789 % linearity figure and a 1.6 V recovery error. Starting guesses on the internal nodes, a 10 ms fallback (`optran`), more iterations, a stronger node shunt, and self-heating on the rppd units all failed to converge somewhere.
 
 A run of only the operating points of seven channel benches at the three corners and both gains located the cause. The operating point converges with the right-leg loop held open, or with plain resistors in place of the gain network's rppd units. The failure needs the integrating right-leg loop, whose DC gain has no bound, together with the kit's resistor model on chains that carry almost no current. These are the gain-4 branch with its switch off and Rg with equal inputs. During the iterations, internal nodes of those resistors ran past 1e10 V, as the model's vmax warnings show. With undegenerated output drivers and gmin=1e-10, all 42 operating points converge directly. gmin=1e-10 draws 100 pA at 1 V across each junction, against bias currents of 0.1 uA and more, and the offset and gain figures are read with that setting.
+
+## Third occurrence
+After the device-ratings change the stability bench lost the operating point of one rail loop (rail_a_p) at slow on the extracted core, and at the slow_bcs crossing on the schematic and on the extracted core, while the four current-feedback loops of the same run converged. Gmin stepping, source stepping and the transient fallback all failed. Starting guesses for the new nodes (the diamond's input behind its resistor, and the limit returns hi and lo) and gmin=1e-9 did not help. Two floating nodes, hi and lo, had made it worse on the first extraction (design review, RC4).
+
+Every loop deck of the bench is the same circuit with one net split by a 0 V source, so the loops share one operating point for each setting of the gain pin. The bench now writes the operating point of the first loop at each gain setting, and every later loop at that setting starts from all of its node voltages as a .nodeset. The point is still solved in each deck, and a deck that falls back to ngspice's transient operating point still fails the bench.
+
+## Fourth occurrence
+The first sign-off run of the same change lost the operating points of the bandwidth bench at gain 4 (a gain of 1.44 at 1 Hz) and of the right-leg bench at fast, and the channel bench converged only by the transient fallback. The model's vmax warnings named the new resistor chains that carry no current at rest: the input resistor of each amplifier in four rppd units, and the 1.2 MOhm rhigh pairs that held hi and lo on their rails. This is the cause found in the second occurrence. The input resistor is now one 25 kOhm unit. hi and lo rested next on weak MOS pulls, which at 0 C conduct too little to define them, and the stability bench lost its operating points at the cold crossings (fast_cold, sf_cold_low, sf_cold_high). The diodes on hi and lo now carry a standing 1 uA through a resistor between them, which defines both nodes at every corner.
+With those two changes the right-leg and channel benches converged at fast, but the gain-2 point of the bandwidth bench was still lost, on the gain network's own Rg units. The gain drive's new clamp (0.5 MOhm of rhigh and four diodes to cm, which carry no current at rest) was removed, and the bench converged at fast. The stress bench showed that the clamp was not needed.
+
+## Fifth occurrence
+With hi and lo defined, the stability bench still lost an operating point at most crossings (a rail loop at sf_cold_low, sf_cold_high and sf_hot_high, the first current-feedback loop at slow_hot, fast_hot_low, fs_cold_low and fs_cold_high) and one rail loop fell back at slow. A full starting guess from a converged deck of the same circuit, including the split net, did not help, and the transient fallback ended at a wrong point (the gain network's Rg nodes at 0.15 V in place of 1.45 V). On the rail_a_p deck at sf_cold_low, 3000 iterations and 100 gmin and source steps still fell back, while a node shunt of 1e10 Ohm or the KLU solver (`.options klu`) each converged directly to the point of the converged deck (every node within 64 mV, the largest difference on the Q3 clamp node, which is off). The loop decks now use KLU. The circuit and the simulator tolerances are unchanged.
