@@ -326,8 +326,8 @@ def main():
         blocks.update(subckts((ROOT / "cells" / f"{top}.spice").read_text()))
     loops = LOOPS if "cfoa" in blocks else LOOPS_FLAT
     # the loops share one operating point for each setting of the gain pin, so the
-    # first loop's point is every later loop's starting guess: from the typical
-    # guesses alone some rail loops at some corners found no operating point
+    # first loop's point is every later loop's starting guess; it did not rescue the
+    # failing rail loops on its own (KLU did), but the corners and crossings ran with it
     guesses = {}
     try:
         for loop in loops:

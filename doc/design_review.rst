@@ -208,8 +208,8 @@ The drawn core, its sign-off and the Verilog-A model were reviewed as a new user
      - At fast (3.6 V, 70 C) with one input held at vss and the body driven below ground, the vfn sense device saw 3.82 V gate to drain, and the output followers 3.60 V drain to source, against the 3.3 V rating. 33 of 286 MOS devices exceeded 3.3 V at some time: while an input sat at a rail, for about 12 us at start-up, and for 0.4 us at a gain toggle.
      - serious
      - The rule of the architecture (section "Device ratings") applied to every block: each input is held about 0.3 V inside the rails behind 25 kOhm; limits on both sense drains, returning through a diode on each side; a series device with its gate at a rail on the vfp level shift, the balance current, the bias outputs and the M2 replica; drain cascodes on the class-AB followers; the right-leg OTA's xp and xn held inside the rails with both output devices cascoded; and a precharge capacitor on every bias line, so that a fast supply ramp does not leave a line at a rail while its 0.5 uA charges the gate load (design note on gate oxide and drain stress, attempts 4 to 6).
-     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at the three corners, and the stress bench at every crossing (doc/crossings.md).
-     - covered
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at the three corners (3.24 V at most), and the stress bench at every crossing.
+     - covered at the locked corners and ten crossings; open at the three 3.6 V, 0 C crossings, where the gain network's xmpu reaches 3.56 V (signoff/pending)
    * - RV10
      - At the sf_hot_high crossing the start-up bench took its final values from a separate operating point, which failed, and so found no settling time.
      - serious (verification)
@@ -220,7 +220,7 @@ The drawn core, its sign-off and the Verilog-A model were reviewed as a new user
      - The current-feedback loop held 46.5 degrees at fast and 44.95 degrees at the slow_bcs crossing, and the ratings change moved every loop again.
      - moderate
      - Cz raised from 21 to 24 pF and the rail-loop capacitors lowered by a quarter (6 and 13 pF), so that the rail loops run further ahead of the current-feedback loop. The bootstrap capacitors stay on the pin side of the input resistor.
-     - The project's row ``cfoa_margin`` (at least 50 degrees) beside the specification's 45, at the three corners, and the stability bench at every crossing.
+     - The project's row ``cfoa_margin`` (at least 50 degrees) beside the specification's 45, at the three corners (53.3 degrees at fast), and the stability bench at every crossing (51.6 degrees at slow_bcs).
      - covered
    * - RV12
      - The 30 s record used balanced electrodes and the nominal common-mode gain, so its 50 Hz residue said nothing.

@@ -21,56 +21,59 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the sign-off run `signoff run signoff/turmic.toml` on this revision, at the typical, slow and fast corners. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The run ends SIGNOFF OPEN, because every unmet row and every part not built yet is on `signoff/pending`.
+These figures come from the sign-off run `signoff run signoff/turmic.toml --release` on the revision before the KLU change of the bandwidth and right-leg benches, at the typical, slow and fast corners, except the three figures at fast marked below. That run lost the operating points of those two benches at fast, and their figures at fast come from `signoff sim signoff/turmic.toml bandwidth --corner fast` and `signoff sim signoff/turmic.toml rld --corner fast` on this revision. CI repeats the whole sign-off on this revision. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Supply current | at most 30 uA | 17.5 uA | typ | extracted core | met |
-| CMRR, 50 Hz, gain 4 | at least 80 dB | 98.1 dB | slow | extracted core | met |
-| CMRR, mismatch run | at least 80 dB | 91.1 dB | slow, sample 27 | extracted core, 30 samples per corner | met |
-| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.06 uVrms | fast | extracted core | met |
-| Bandwidth, gain 2 | at least 20 kHz | 38.4 kHz | slow | extracted core | met |
-| Bandwidth, gain 4 | at least 20 kHz | 26.95 kHz | slow | extracted core | met |
-| Right-leg loop phase margin | at least 50 deg | 62.5 deg | fast | extracted core | met |
-| Offset, 3 sigma, gain 4 | ±9 mV | 5.2 mV | fast, 30 samples | extracted core | met |
-| Offset linearity, gain 2 | at most 1 % | 0.0004 % | slow | extracted core | met |
-| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.163 dB | fast | model against extracted core | met |
-| Main function, typical | ±1 % | -0.025 % | typ | extracted core | met |
-| Main function, every corner | ±2 % | -0.033 % | slow | extracted core | met |
-| Current-feedback loop phase margin | at least 45 deg | 46.5 deg | fast | extracted core | met |
-| Rail loop phase margin | at least 45 deg | 50.5 deg | fast | extracted core | met |
-| Right-leg OTA phase margin | at least 45 deg | 77.8 deg | slow | extracted core | met |
-| Start-up | at most 1000 us | 515 us | slow | extracted core | met |
-| CMRR stretch, mismatch run | at least 95 dB | 91.1 dB | slow, sample 27 | extracted core | missed, gates nothing |
-| Bandwidth match stretch | 0.9 to 1.1 | 0.647 | fast | extracted core | missed, gates nothing |
+| Supply current | at most 30 uA | 19.4 uA | typ | extracted core | met |
+| CMRR, 50 Hz, gain 4 | at least 80 dB | 99.8 dB | slow | extracted core | met |
+| CMRR, mismatch run | at least 80 dB | 89.2 dB | fast, sample 18 | extracted core, 30 samples per corner | met |
+| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.07 uVrms | fast | extracted core | met |
+| Bandwidth, gain 2 | at least 20 kHz | 33.1 kHz (47.1 kHz at fast, the bench alone) | slow | extracted core | met |
+| Bandwidth, gain 4 | at least 20 kHz | 22.15 kHz (27.97 kHz at fast, the bench alone) | slow | extracted core | met |
+| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast, the bench alone | extracted core | met |
+| Offset, 3 sigma, gain 4 | ±9 mV | 6.33 mV | fast, 30 samples | extracted core | met |
+| Offset linearity, gain 2 | at most 1 % | 0.00035 % | slow | extracted core | met |
+| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.181 dB | fast | model against extracted core | met |
+| Main function, typical | ±1 % | -0.026 % | typ | extracted core | met |
+| Main function, every corner | ±2 % | -0.034 % | slow | extracted core | met |
+| Current-feedback loop phase margin | at least 45 deg | 53.3 deg | fast | extracted core | met |
+| Rail loop phase margin | at least 45 deg | 50.3 deg | fast | extracted core | met |
+| Right-leg OTA phase margin | at least 45 deg | 78.1 deg | slow | extracted core | met |
+| Start-up | at most 1000 us | 415 us | slow | extracted core | met |
+| CMRR stretch, mismatch run | at least 95 dB | 89.2 dB | fast, sample 18 | extracted core | missed, gates nothing |
+| Bandwidth match stretch | 0.9 to 1.1 | 0.594 | fast, the bench alone | extracted core | missed, gates nothing |
 
 The project adds its own rows from the design reviews, each at the three corners:
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Model transimpedance Rz, either amplifier | at least 100 MOhm | 73 GOhm | fast | extracted core | met |
-| Model inverting-input resistance ri | at most 55 kOhm | 37.2 kOhm | fast | extracted core | met |
-| Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.096 V | slow | extracted core | met |
-| Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
+| Current-feedback loop margin | at least 50 deg | 53.3 deg | fast | extracted core | met |
+| Model transimpedance Rz, either amplifier | at least 100 MOhm | 60 GOhm | fast | extracted core | met |
+| Model inverting-input resistance ri | at most 55 kOhm | 40.7 kOhm | fast | extracted core | met |
+| Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.094 V | slow | extracted core | met |
+| Rail tracking, d vfp/d vp | at least 0.99 | 0.9994 | fast | extracted core | met |
 | Rail tracking, d vfn/d vp | at least 0.99 | 0.9966 | fast | extracted core | met |
-| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.90 V | fast | extracted core | met |
-| Q3 collector-emitter, start-up | at most 1.4 V | 1.355 V | slow | extracted core | met |
-| Q3 collector-emitter, faults | at most 1.4 V | 1.349 V | slow | extracted core | met |
-| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.32 V | typ | extracted core | met |
-| hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.82 V | fast | extracted core | missed, pending |
-| hv MOS drain-source voltage | at most 3.3 V | 3.60 V | fast | extracted core | missed, pending |
-| Recovery after faults | at most 10 mV | 0.18 mV | slow | extracted core | met |
+| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.89 V | fast | extracted core | met |
+| Q3 collector-emitter, start-up | at most 1.4 V | 1.328 V | slow | extracted core | met |
+| Q3 collector-emitter, faults | at most 1.4 V | 1.322 V | slow | extracted core | met |
+| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.73 V | slow | extracted core | met |
+| hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.24 V | typ | extracted core | met |
+| hv MOS drain-source voltage | at most 3.3 V | 3.24 V | typ | extracted core | met |
+| Recovery after faults | at most 10 mV | 0.36 mV | slow | extracted core | met |
 | Output-pair current, least | at least 0.25 uA | 0.348 uA | slow | extracted core | met |
 | Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
-| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
+| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast (the bench alone) | extracted core | met |
 
-Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. The sign-off reports both as caught. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 246 devices and 11 ports, 19.4 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 29.1 kHz at slow for the core alone on the extracted netlist (limit 20 kHz). `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners (doc/crossings.md, from `make crossings`) miss in two cases, the current-feedback loop margin at slow_bcs (44.95 deg) and the start-up bench at sf_hot_high, and both are listed on `signoff/pending`.
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml --release`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 310 devices and 11 ports, 36.1 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 23.6 kHz at fast for the core alone on the extracted netlist (limit 20 kHz). The core is 1835 x 823 um. `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners were run on this revision for the stress and stability benches only: every loop converged, with at least 51.6 deg of current-feedback margin (slow_bcs) and 50.3 deg of rail margin (fast_hot_low), and the stress rows hold at ten crossings but miss at the three 3.6 V, 0 C crossings on one gain-network device (3.56 V at fs_cold_high). Both are on `signoff/pending`, and doc/crossings.md is still the table of the previous revision.
 
 ![core layout](doc/plots/layout.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
+
+`signoff run --release` applies the release bars, under which nothing may be open. On this revision `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. `signoff run signoff/turmic.toml --release` was run on the revision before the KLU change of the bandwidth and right-leg benches and ended `SIGNOFF FAIL turmic (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the bandwidth and right-leg benches lost their operating points at fast (the right-leg crossover read 815 Hz from ngspice's transient fallback), which the KLU change mends (both benches at fast converge directly on this revision). The release run of the channel was not repeated on this revision.
 
 ## Use
 

@@ -36,22 +36,22 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors 
 
 | Parameter | Condition | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Supply current | 3.3 V, 27 C | at most 30 uA | 17.5 uA | typ |
-| CMRR at 50 Hz | gain 4, right-leg loop open, mismatch run | at least 80 dB | 91.1 dB | slow, sample 27 |
-| Input noise, 0.5 to 150 Hz | gain 4 | at most 8 uVrms | 5.06 uVrms (4.06 slow) | fast |
-| -3 dB bandwidth | gain 2 | at least 20 kHz | 38.4 kHz | slow |
-| -3 dB bandwidth | gain 4 | at least 20 kHz | 26.95 kHz | slow |
-| Offset, input-referred | gain 4, 3 sigma of the mismatch run | ±9 mV | 5.2 mV | fast |
-| Gain change over ±300 mV offset | gain 2 | at most 1 % | 0.0004 % | slow |
-| Gain error, whole channel | gain 4, electrodes, right leg closed | ±1 % typ, ±2 % | -0.025 % typ, -0.033 % | typ, slow |
-| Right-leg loop phase margin | electrode model | at least 50 deg | 62.5 deg | fast |
-| Start-up to 10 mV | body from 0 V, supply ramp | at most 1000 us | 515 us | slow |
-| Output range | each output, gain 2, every follower source saturated | 1.08 to 1.92 V | 0.096 V of source margin | slow |
-| Model agreement | closed-loop magnitude, 1 Hz to 20 kHz, gain 4, model against extracted core | at most 0.5 dB | 0.163 dB | fast |
-| Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 73 GOhm | fast |
-| Inverting-input resistance ri | model parameter | at most 55 kOhm | 37.2 kOhm | fast |
+| Supply current | 3.3 V, 27 C | at most 30 uA | 19.4 uA | typ |
+| CMRR at 50 Hz | gain 4, right-leg loop open, mismatch run | at least 80 dB | 89.2 dB | fast, sample 18 |
+| Input noise, 0.5 to 150 Hz | gain 4 | at most 8 uVrms | 5.07 uVrms (4.07 slow) | fast |
+| -3 dB bandwidth | gain 2 | at least 20 kHz | 33.1 kHz | slow |
+| -3 dB bandwidth | gain 4 | at least 20 kHz | 22.15 kHz | slow |
+| Offset, input-referred | gain 4, 3 sigma of the mismatch run | ±9 mV | 6.33 mV | fast |
+| Gain change over ±300 mV offset | gain 2 | at most 1 % | 0.00035 % | slow |
+| Gain error, whole channel | gain 4, electrodes, right leg closed | ±1 % typ, ±2 % | -0.026 % typ, -0.034 % | typ, slow |
+| Right-leg loop phase margin | electrode model | at least 50 deg | 61.5 deg | fast |
+| Start-up to 10 mV | body from 0 V, supply ramp | at most 1000 us | 415 us | slow |
+| Output range | each output, gain 2, every follower source saturated | 1.08 to 1.92 V | 0.094 V of source margin | slow |
+| Model agreement | closed-loop magnitude, 1 Hz to 20 kHz, gain 4, model against extracted core | at most 0.5 dB | 0.181 dB | fast |
+| Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 60 GOhm | fast |
+| Inverting-input resistance ri | model parameter | at most 55 kOhm | 40.7 kOhm | fast |
 
-All figures in the table are from the extracted core; the model agreement compares the model with it. Every row of the table is met. The gate and drain stress of the hv MOS devices while an input is held at a rail (3.82 V and 3.60 V at fast, against 3.3 V) is open, with three recorded attempts in the design notes.
+All figures in the table are from the extracted core, from the sign-off run that the README names; the right-leg margin at fast comes from the right-leg bench alone on this revision. The model agreement compares the model with the extracted core. Every row of the table is met. At the three corners every hv MOS device stays within its 3.3 V rating through start-up, gain toggles, a lead off and an input held at either rail (largest 3.24 V, typical corner). At the 3.6 V, 0 C crossings one device of the gain network's p-gate driver reaches 3.56 V after the faults, which is open on signoff/pending.
 
 ## Typical curves
 
@@ -108,16 +108,16 @@ The parameters come from the model bench (benches/model.py, measure/model.py) on
 
 | Parameter | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| Rz (mean of the two amplifiers) | 76.0 | 78.2 | 73.1 | GOhm |
-| Cz | 21.5 | 23.6 | 19.4 | pF |
-| ri | 35.4 | 34.6 | 37.2 | kOhm |
-| Li | 0.334 | 0.402 | 0.288 | H |
-| ro | 32.9 | 32.5 | 33.9 | kOhm |
-| Common-mode-to-differential gain, 2 G kcm | -86.6 | -86.1 | -86.8 | dB |
+| Rz (mean of the two amplifiers) | 61.9 | 63.3 | 60.1 | GOhm |
+| Cz | 26.8 | 29.5 | 24.2 | pF |
+| ri | 35.5 | 34.2 | 40.7 | kOhm |
+| Li | 0.318 | 0.376 | 0.316 | H |
+| ro | 32.1 | 31.5 | 33.3 | kOhm |
+| Common-mode-to-differential gain, 2 G kcm | -88.4 | -87.7 | -88.5 | dB |
 | Rf, for reference | 150.2 | 164.5 | 136.3 | kOhm |
-| Model agreement, 1 Hz to 20 kHz, gain 4 | 0.114 | 0.082 | 0.163 | dB |
+| Model agreement, 1 Hz to 20 kHz, gain 4 | 0.119 | 0.081 | 0.181 | dB |
 
-The table is from the sign-off run (extracted core). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is 44.8 kOhm at typ, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 91.1 dB of CMRR, which is 7.6 dB more common-mode gain than the model has at typ (98.6 dB).
+The table is from the sign-off run (extracted core). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is higher, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 89.2 dB of CMRR (fast, sample 18), and the record's own 8-sample run at typ is listed in doc/record.md.
 
 The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the inn electrode, the one-lead imbalance of the common-mode rejection tests of the ECG standards (IEC 60601-2-47, ANSI/AAMI EC13), because the electrodes of a patch are never matched. It runs each gain with the nominal kcm and with the kcm of the least-CMRR sample of an 8-sample mismatch run of the CMRR bench at the same corner, taken as acm / (2 G) from that sample's 50 Hz responses, and lists both values.
 

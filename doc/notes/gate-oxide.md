@@ -33,3 +33,6 @@ The 100 kOhm input resistor of attempt 5 cost the rail loops 9 degrees and the c
 Attempt 6 is the design. The extracted figures at the three corners and the crossings are in the README and doc/crossings.md. Two faults of its first extraction were mended before it was signed off (design review, RC4). The nodes hi and lo, which return the limit and clamp currents, floated when no current flowed. They ran beside the gain drive's wiring and a gain toggle kicked them to 4.24 V and -0.69 V. The two diodes now carry a standing 1 uA through 2.4 MOhm of rhigh from hi to lo, so that hi sits a diode below vdd and lo a diode above vss, and each node holds 1.5 pF. A standing 0.1 uA from each node to the far rail was tried first, but its own sink then sat between the node and the far rail and saw 3.82 V at a toggle. Resistors from each node to its own rail came next, but they carried no current at rest and stalled the operating points of the closed-loop benches at fast, and weak MOS pulls in their place did the same at the cold crossings.
 
 The largest figures left are on the sense chains while an input is held at a rail (about 3.1 to 3.2 V drain to source at fast), where the sense drain sits at its limit and the rail follows the clamped input. Gate-to-bulk voltage reaches 3.6 V on the PMOS devices whose gates sit at vss, but those are in inversion, so their oxide sees the channel at the source potential.
+
+## Open at the cold crossings
+The stress bench at the crossings of this revision meets both rows at ten of the thirteen crossings (3.05 to 3.20 V at 3.6 V and 70 C). At 3.6 V and 0 C one device misses: xmpu, the weak pull of the gain network's cascoded p-gate driver, reaches 3.56 V drain to source at fs_cold_high (3.49 V at sf_cold_high, 3.31 V at fast_cold) in the settled state after the faults. With the gain pin high, xmpu is off and nothing else holds its drain up_mid, which leakage at 0 C takes near vss. The node needs a defined path toward cm while xmpu is off, in the same way that hi and lo got theirs. This stays on signoff/pending.
