@@ -73,7 +73,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On this revision `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. `signoff run signoff/turmic.toml --release` was run on the revision before the KLU change of the bandwidth and right-leg benches and ended `SIGNOFF FAIL turmic (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the bandwidth and right-leg benches lost their operating points at fast (the right-leg crossover read 815 Hz from ngspice's transient fallback), which the KLU change mends (both benches at fast converge directly on this revision). The release run of the channel was not repeated on this revision.
+`signoff run --release` applies the release bars, under which nothing may be open. On this revision `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. `signoff run signoff/turmic.toml --release` was run on the revision before the KLU change of the bandwidth and right-leg benches and ended `SIGNOFF FAIL turmic (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the bandwidth and right-leg benches lost their operating points at fast (the right-leg crossover read 815 Hz from ngspice's transient fallback), which the KLU change mends (both benches at fast converge directly on this revision). The release run of the channel was not repeated on this revision. Without the release bars, `.ci/run` on a clean clone of the KLU revision ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS core`, with all 32 rows of the channel met at the three corners, both circuit faults caught, `make rules` passing and 164 tests passing.
 
 ## Use
 
