@@ -37,7 +37,7 @@ xroq vdd pqs vss rhigh w=0.5u l=440u b=0
 xmoqc hq prp px4 vdd sg13_hv_pmos w=2.5u l=2u
 xmoqh qr vss hq vdd sg13_hv_pmos w=2.5u l=2u
 xqr qr qr vss vss npn13G2 selft=0                  ; selft off: uW dissipation heats by mK
-xcpqr qr vdd cap_cmim w=18u l=18u                 ; precharge, the 0.125u replica takes 20 us to charge the m2 copy gates
+xcpqr qr vdd cap_cmim w=18u l=18u                 ; precharge; without it i2a lagged the 2 us ramp by about 15 us
 xmr2h r2d vdd hn vss sg13_hv_nmos w=10u l=2u      ; gate at vdd keeps hn a vtn below vdd while qr starts low
 xmr2 hn qr r2m vss sg13_hv_nmos w=20u l=20u        ; same size and stack as m2
 xmr2s r2m qr vss vss sg13_hv_nmos w=20u l=20u

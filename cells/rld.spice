@@ -4,7 +4,7 @@
 * The ib pin sits two gate-source drops above vss (1.35 to 1.7 v over the
 * corners) because xmbc also biases the class-ab control.
 xmbc ib ib nb vss sg13_hv_nmos w=4u l=2u ng=1 ; wide, keeps the pin low
-xcpib ib vdd cap_cmim w=8u l=8u ; precharge at a fast supply ramp, 0.1 pF against 0.2 pF of gates
+xcpib ib vdd cap_cmim w=8u l=8u ; precharge at a fast supply ramp, 0.1 pF
 xmb nb nb vss vss sg13_hv_nmos w=2u l=4u ng=2 ; two mirror units at 0.5 ua
 xmt tail nb vss vss sg13_hv_nmos w=1u l=4u ng=1 ; one unit, 0.25 ua tail
 xmr bp nb vss vss sg13_hv_nmos w=1u l=8u ng=1 ; double length, 0.125 ua
