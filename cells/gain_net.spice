@@ -57,4 +57,10 @@ xmpc gate_p cm up_mid vdd sg13_hv_pmos w=8u l=0.4u        ; wide, small vgs at e
 xmnc gate_p cm down_mid vss sg13_hv_nmos w=8u l=0.45u     ; wide, small vgs at edge current
 xmnd down_mid gain_low vss vss sg13_hv_nmos w=0.5u l=4u   ; weak, down_mid stays near cm in edges
 
+* The pull that is off would leave its drain to leakage, which at 3.6 V and 0 C takes
+* up_mid to vss and puts the whole supply across xmpu. Each mid node is held at cm
+* while its own pull is off.
+xmuk up_mid gain_high cm vss sg13_hv_nmos w=0.5u l=1u      ; on at gain high, holds up_mid at cm
+xmdk down_mid gain_low cm cm sg13_hv_pmos w=0.5u l=1u      ; on at gain low, own well at cm
+
 .ends gain_net

@@ -14,6 +14,7 @@ stderr and exit status 1.
 | stability | stab_*.raw               | frequency, t               | GROUP_pm_deg, GROUP_fc_khz         |
 | rld       | rld.raw                  | frequency, t               | pm_deg, fc_hz                      |
 | stress    | stress.raw               | time, every node voltage   | vgs_max, vds_max, devices          |
+| stress_dc | dc_high.raw, dc_low.raw  | every node voltage         | vgs_max, vds_max, devices          |
 
 Every AC vector must be complex.  In each bandwidth and CMRR file, vout is
 the differential output.  For bandwidth it is taken per 1 V of differential
@@ -43,7 +44,7 @@ from pathlib import Path
 
 from . import figures
 from .raw import RawError, read
-from .stress import stress
+from .stress import stress, stress_dc
 
 
 NOISE_BAND_HZ = (0.5, 150.0)
@@ -149,6 +150,7 @@ POSTS = {
     "stability": stability,
     "rld": rld,
     "stress": stress,
+    "stress_dc": stress_dc,
 }
 
 

@@ -11,6 +11,14 @@ For each device, |V(g)-V(s)| and |V(g)-V(d)| are both taken as gate
 stress, since source and drain swap with the bias, and |V(d)-V(s)| as
 drain stress.  The node voltages come from the one transient plot in
 stress.raw, named as ngspice names them (xdut.xcore.xa.vfp).
+
+The DC bench writes the operating point of each gain state to its own file,
+dc_high.raw and dc_low.raw, and every device is checked in both.  A failed
+operating point stops ngspice's script before its file is written, so a
+missing file fails the post.  Each file must hold one real plot of one point
+with no time or frequency scale, and its top-level gain net must sit at vdd
+(high) or at vss (low), within a tenth of the supply, so that a plot left
+over from the other state is not read twice.
 """
 
 import sys
@@ -25,6 +33,7 @@ from .raw import read
 DECK = "run.sp"
 CELLS = "cells.spice"
 RAW = "stress.raw"
+OPERATING_POINTS = ("high", "low")
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 PINS = ("d", "g", "s", "b")
@@ -147,32 +156,78 @@ def _peak(path, between, difference, time):
     return Peak(float(magnitude[index]), path, between, float(time[index]))
 
 
-def stress(folder):
-    for name in (DECK, CELLS, RAW):
+def operating_point(path, state):
+    plots = read(path)
+    if len(plots) != 1:
+        raise StressError(f"{path}: {len(plots)} plots, one operating point was expected")
+    plot = plots[0]
+    scales = [name for name in plot.names if name.lower() in ("time", "frequency")]
+    if plot.is_complex or scales or plot.points != 1:
+        raise StressError(f"{path}: plot '{plot.name}' is not an operating point")
+
+    voltages = node_voltages(plot)
+    for net in ("gain", "vdd"):
+        if net not in voltages:
+            raise StressError(f"{path}: no voltage for the top-level net {net}")
+    gain, supply = float(voltages["gain"][0]), float(voltages["vdd"][0])
+    target = supply if state == "high" else 0.0
+    if abs(gain - target) > 0.1 * supply:
+        raise StressError(f"{path}: gain at {gain:.3g} V with vdd at {supply:.3g} V, "
+                          f"so this is not the gain-{state} operating point")
+    return voltages
+
+
+def devices_of(folder):
+    for name in (DECK, CELLS):
         if not (folder / name).is_file():
             raise StressError(f"{folder / name}: no such file")
-
-    deck = read_deck(folder, DECK)
-    devices = mos_devices(deck)
+    devices = mos_devices(read_deck(folder, DECK))
     if not devices:
         raise StressError(f"{folder / DECK}: no {' or '.join(MOS)} instance in the deck")
+    return devices
 
-    plot = transient(folder / RAW)
-    time = plot.data[next(name for name in plot.names if name.lower() == "time")]
-    voltages = node_voltages(plot)
 
+def judge(devices, time, voltages, where):
     missing = [f"{device.path} {pin} ({device.nodes[pin]})"
                for device in devices for pin in PINS
                if device.nodes[pin] != GROUND and device.nodes[pin] not in voltages]
     if missing:
         shown = ", ".join(missing[:5])
         more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
-        raise StressError(f"{folder / RAW}: no voltage for {shown}{more}")
+        raise StressError(f"{where}: no voltage for {shown}{more}")
+    return peaks(devices, time, voltages)
 
-    gate, drain = peaks(devices, time, voltages)
-    for figure, peak in (("vgs_max", gate), ("vds_max", drain)):
-        print(f"{figure}: {peak.volts:.4g} V {peak.between} on {peak.path} "
-              f"at {peak.time * 1e3:.6g} ms", file=sys.stderr)
+
+def report(figures, devices):
+    for figure, (peak, when) in figures.items():
+        print(f"{figure}: {peak.volts:.4g} V {peak.between} on {peak.path} {when}",
+              file=sys.stderr)
     print(f"{len(devices)} devices checked", file=sys.stderr)
+    return {**{figure: peak.volts for figure, (peak, _) in figures.items()},
+            "devices": len(devices)}
 
-    return {"vgs_max": gate.volts, "vds_max": drain.volts, "devices": len(devices)}
+
+def stress(folder):
+    devices = devices_of(folder)
+    if not (folder / RAW).is_file():
+        raise StressError(f"{folder / RAW}: no such file")
+    plot = transient(folder / RAW)
+    time = plot.data[next(name for name in plot.names if name.lower() == "time")]
+    gate, drain = judge(devices, time, node_voltages(plot), folder / RAW)
+    return report({figure: (peak, f"at {peak.time * 1e3:.6g} ms")
+                   for figure, peak in (("vgs_max", gate), ("vds_max", drain))}, devices)
+
+
+def stress_dc(folder):
+    devices = devices_of(folder)
+    gates, drains = [], []
+    for state in OPERATING_POINTS:
+        path = folder / f"dc_{state}.raw"
+        if not path.is_file():
+            raise StressError(f"{path}: no such file, so the gain-{state} operating point failed")
+        gate, drain = judge(devices, np.zeros(1), operating_point(path, state), path)
+        gates.append((gate, f"with the gain pin {state}"))
+        drains.append((drain, f"with the gain pin {state}"))
+    # max keeps the first of equal peaks, so ties go to the gain-high state
+    return report({"vgs_max": max(gates, key=lambda item: item[0].volts),
+                   "vds_max": max(drains, key=lambda item: item[0].volts)}, devices)

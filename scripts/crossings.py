@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import re
 import subprocess
@@ -29,6 +30,9 @@ BENCHES = [
      "The supply bench is shorter, but its row binds at the typical corner only."),
     ("rld", "right-leg loop",
      "The shortest bench of the right-leg OTA, and the only one of its loop margin and crossover."),
+    ("stress_dc", "device ratings at rest",
+     "The only bench of the hv MOS stress at the DC operating point of each gain state, where "
+     "the nodes that leakage holds have settled."),
     ("noise", "core",
      "The shortest bench of the core (both amplifiers and the gain network) with a row that binds at every corner. The offset bench "
      "is shorter, but its row is judged on the 30-sample mismatch run only."),
@@ -86,12 +90,14 @@ def run(bench, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(output)
 
+    # a row with an at key has one value for each of its settings
     values = {}
     table = folder / "spec" / "values.csv"
     if table.is_file():
         with table.open() as handle:
             for entry in csv.DictReader(handle):
-                values[entry["row"]] = float(entry["value"])
+                setting = entry["where"].removeprefix(corner).strip()
+                values.setdefault(entry["row"], []).append((float(entry["value"]), setting))
 
     status = {}
     for line in output.splitlines():
@@ -110,12 +116,19 @@ def run(bench, corner):
     }
 
 
+def margin(row, value):
+    return min(value - row.get("min", -math.inf), row.get("max", math.inf) - value)
+
+
 def judge(result, rows):
     cells, misses, failures = [], [], []
     for row in rows:
         name = row["name"]
         state, detail = result["status"].get(name, (None, ""))
-        value = result["values"].get(name)
+        value, setting = min(result["values"].get(name, [(None, "")]),
+                             key=lambda entry: margin(row, entry[0]) if entry[0] is not None else 0)
+        if setting:
+            setting = f" at {setting}"
         if state is None or (value is None and state != "not measured"):
             reason = result["last_line"] or "no output"
             if result["code"] not in (0, 1):
@@ -126,11 +139,11 @@ def judge(result, rows):
             cells.append("failed")
             failures.append((name, SEE_LOG.sub("", NO_VALUE.sub("", detail))))
         elif state == "missed":
-            cells.append(f"{value:.5g}, missed")
+            cells.append(f"{value:.5g}{setting}, missed")
             if not row.get("stretch"):
-                misses.append((name, f"{value:.5g} against {limit_text(row)}"))
+                misses.append((name, f"{value:.5g}{setting} against {limit_text(row)}"))
         else:
-            cells.append(f"{value:.5g}")
+            cells.append(f"{value:.5g}{setting}")
     return cells, misses, failures
 
 
@@ -151,7 +164,9 @@ def write(results, spec_rows, corners, wall):
         "temperature 0 to 70 C). Each block's shortest bench is run once at each crossing, with the "
         "drawn core extracted and the other blocks as schematics, without mismatch. The runs are "
         "made by hand before the corners are closed, "
-        "and CI does not repeat them.",
+        "and CI does not repeat them. A row with settings of its own (the rating rows, at 0 C "
+        "and at 70 C) runs at each of them in place of the crossing's own temperature, and "
+        "the table gives its worst figure with the setting that made it.",
         "",
         "## Crossings",
         "",

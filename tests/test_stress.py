@@ -262,3 +262,113 @@ def test_netlist_defects_raise(tmp_path, run_text, cells_text, message):
     folder = reader_layout(tmp_path, run_text, cells_text)
     with pytest.raises(NetlistError, match=re.escape(message)):
         mos_devices(read_deck(folder, "run.sp"))
+
+
+# operating points of the two gain states
+
+# the gain-high point of stress_dc_run.sp holds the first plateau of stress_run.sp and
+# the gain-low point the second, so the gate peak is taken with the gain pin high and
+# the drain peak with it low; "swapped" exchanges the two sets of node voltages
+HIGH_SOURCES = "va na 0 dc 2.4\nvb nb 0 dc 0.5\nvc nc 0 dc 0.5\nvd nd 0 dc 2.5\n"
+LOW_SOURCES = "alter va dc=0.4\nalter vb dc=0.8\nalter vc dc=3.2\nalter vd dc=1.6\n"
+HIGH_AS_LOW = "alter va dc=2.4\nalter vb dc=0.5\nalter vc dc=0.5\nalter vd dc=2.5\n"
+LOW_AS_HIGH = "va na 0 dc 0.4\nvb nb 0 dc 0.8\nvc nc 0 dc 3.2\nvd nd 0 dc 1.6\n"
+DC_FILES = ("dc_high.raw", "dc_low.raw")
+
+
+def run_dc_post(folder):
+    result, figures = run_stress_post("stress_dc", folder)
+    assert all("=" not in line for line in result.stderr.splitlines())
+    return result, figures
+
+
+def dc_report(stderr, figure):
+    match = re.search(rf"^{figure}: (\S+) V (.+) on (\S+) with the gain pin (\w+)$", stderr,
+                      re.MULTILINE)
+    assert match, f"no {figure} line in {stderr!r}"
+    return float(match.group(1)), match.group(3), match.group(4)
+
+
+def copy_dc_run(source, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("run.sp", "cells.spice") + DC_FILES:
+        shutil.copy(source / name, folder / name)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def dc_sims(tmp_path_factory):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the dc stress post cannot be checked"
+    run_text = (CASES / "stress_dc_run.sp").read_text()
+    cells_text = (CASES / "stress_cells.spice").read_text()
+    swapped = replace_once(replace_once(run_text, HIGH_SOURCES, LOW_AS_HIGH),
+                           LOW_SOURCES, HIGH_AS_LOW)
+
+    folders = {}
+    for name, text in (("written", run_text), ("swapped", swapped)):
+        folder = layout(tmp_path_factory.mktemp(f"dc_{name}"), text, cells_text)
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+        for raw in DC_FILES:
+            assert (folder / raw).is_file(), f"{name}: ngspice wrote no {raw}"
+        folders[name] = folder
+    return folders
+
+
+@pytest.mark.parametrize("order, gate_state, drain_state",
+                         [("written", "high", "low"), ("swapped", "low", "high")])
+def test_peaks_of_both_gain_states(dc_sims, order, gate_state, drain_state):
+    result, figures = run_dc_post(dc_sims[order])
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"vgs_max", "vds_max", "devices"}
+    assert figures["vgs_max"] == pytest.approx(VGS_MAX, abs=TOLERANCE)
+    assert figures["vds_max"] == pytest.approx(VDS_MAX, abs=TOLERANCE)
+    assert figures["devices"] == 2
+    assert dc_report(result.stderr, "vgs_max") == (pytest.approx(VGS_MAX, abs=TOLERANCE),
+                                                   VGS_DEVICE, gate_state)
+    assert dc_report(result.stderr, "vds_max") == (pytest.approx(VDS_MAX, abs=TOLERANCE),
+                                                   VDS_DEVICE, drain_state)
+
+
+@pytest.mark.parametrize("name", DC_FILES)
+def test_failed_operating_point_fails(dc_sims, tmp_path, name):
+    # a failed op writes no file, so the other state alone must not pass
+    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    (folder / name).unlink()
+    result, figures = run_dc_post(folder)
+    assert result.returncode != 0
+    assert not figures
+    assert name in result.stderr
+
+
+def test_other_state_read_twice_fails(dc_sims, tmp_path):
+    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    shutil.copy(folder / "dc_low.raw", folder / "dc_high.raw")
+    result, figures = run_dc_post(folder)
+    assert result.returncode != 0
+    assert not figures
+    assert "not the gain-high operating point" in result.stderr
+
+
+def test_transient_in_place_of_an_operating_point_fails(sims, dc_sims, tmp_path):
+    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    shutil.copy(sims["written"] / "stress.raw", folder / "dc_low.raw")
+    result, figures = run_dc_post(folder)
+    assert result.returncode != 0
+    assert not figures
+    assert "not an operating point" in result.stderr
+
+
+@pytest.mark.parametrize("keep", [0.5, -8])
+def test_truncated_operating_point_fails(dc_sims, tmp_path, keep):
+    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    path = folder / "dc_high.raw"
+    content = path.read_bytes()
+    cut = len(content) + keep if keep < 0 else int(len(content) * keep)
+    path.write_bytes(content[:cut])
+    result, figures = run_dc_post(folder)
+    assert result.returncode != 0
+    assert not figures
+    assert "dc_high.raw" in result.stderr
