@@ -30,7 +30,7 @@ The diamond's own offset (Vsg of M1 less Vbe of Q3, about 0.1 V) is common to bo
 
 ## Gain network (cells/gain_net.spice)
 
-Thirty 25 kOhm rppd units (1 um wide) form Rf (150 kOhm each), the 300 kOhm gain-2 Rg and the 150 kOhm gain-4 branch. The units were halved from the plan's 50 kOhm to lower the noise (design note on noise and offset, and the design review of the smaller gain network). The transmission gate at the branch midpoint is hv NMOS 20/0.45 in parallel with hv PMOS 40/0.4, whose well sits on the midpoint of the gain-2 Rg. The gate drive is referenced to that midpoint, which is at the common-mode voltage. This keeps every gate-source and drain-source voltage at or below 3.3 V at a 3.6 V supply while the common mode is above about 1 V, with no static current.
+Thirty 25 kOhm rppd units (1 um wide) form Rf (150 kOhm each), the 300 kOhm gain-2 Rg and the 150 kOhm gain-4 branch. The units were halved from the plan's 50 kOhm to lower the noise (design note on noise and offset, and the design review of the smaller gain network). The transmission gate at the branch midpoint is hv NMOS 20/0.45 in parallel with hv PMOS 40/0.4, whose well sits on the midpoint of the gain-2 Rg. The gate drive is referenced to that midpoint, which is at the common-mode voltage. This keeps every gate-source and drain-source voltage at or below 3.3 V at a 3.6 V supply while the common mode is above about 1 V, with no static current. The p-gate driver is a cascoded pair on each side, a weak pull (xmpu to vdd, xmnd to vss) with a wide cascode gated by cm. The drain between them is held at cm by a small switch while its pull is off, because that node otherwise rests on leakage.
 
 ## Right-leg drive (cells/rld.spice)
 
@@ -42,7 +42,7 @@ Every mirror is a resistor-biased wide-swing cascode: one rhigh resistor in the 
 
 ## Device ratings
 
-The hv MOS devices are rated 3.3 V and the supply reaches 3.6 V. Every node that can reach a rail under a fault, at start-up or at a gain toggle is either held inside the rails or has a stacked device between it and the far rail. The stress bench checks every device through start-up, gain toggles, a lead off and an input held at each rail (design note on gate oxide and drain stress).
+The hv MOS devices are rated 3.3 V and the supply reaches 3.6 V. Every node that can reach a rail under a fault, at start-up or at a gain toggle is either held inside the rails or has a stacked device between it and the far rail. The stress bench checks every device through start-up, gain toggles, a lead off and an input held at each rail, and the DC stress bench checks every device at the operating point of each gain state, where nodes that only leakage sets have settled. Both run at 0 C and at 70 C at each corner (design note on gate oxide and drain stress).
 
 | Block | Node | Protection |
 |---|---|---|
@@ -52,7 +52,8 @@ The hv MOS devices are rated 3.3 V and the supply reaches 3.6 V. Every node that
 | Amplifier | vfp level shift, balance current | a series PMOS with its gate at vss |
 | Amplifier | class-AB followers | drain cascodes with gates on oar and ocr, the NMOS one in its own well |
 | Amplifier | bias lines ib, i2, ocr, pbp, pqp, oar | 0.5 pF to the rail opposite each diode, so that a fast supply ramp brings each line near its operating point |
-| Gain network | switch drive | none added: the drive is referenced to cm, and the input clamps and the bias precharge bring cm up during the supply ramp |
+| Gain network | switch drive | referenced to cm, and the input clamps and the bias precharge bring cm up during the supply ramp |
+| Gain network | drains of the off pull, up_mid and down_mid | each held at cm while its own pull is off (xmuk at gain 4, xmdk at gain 2), so that leakage cannot take it to a rail |
 | Bias | block outputs, replica | a series device with its gate at the far rail; 0.5 pF precharge on the replica diode |
 | Right-leg OTA | xp, xn and the output | xp and xn held a threshold inside the rails, both output devices cascoded, 0.1 pF precharge on ib |
 
