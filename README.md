@@ -21,51 +21,53 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the sign-off run `signoff run signoff/turmic.toml --release` on the revision before the KLU change of the bandwidth and right-leg benches, at the typical, slow and fast corners, except the three figures at fast marked below. That run lost the operating points of those two benches at fast, and their figures at fast come from `signoff sim signoff/turmic.toml bandwidth --corner fast` and `signoff sim signoff/turmic.toml rld --corner fast` on this revision. CI repeats the whole sign-off on this revision. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 940a2a5, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 34 rows met. Later revisions change only documents, the record's generator and the record itself, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The mismatch figures moved from the previous release (offset 6.33 mV to 4.71 mV at fast, worst CMRR sample 89.2 dB to 90.0 dB). The fixed seeds now fall on a netlist with two more devices, and the samples are new draws: `signoff sim signoff/turmic.toml offset --corner typ --samples 3` gives -1.50, +1.14 and -1.57 mV on revision 35b960b and +1.07, -0.27 and -1.47 mV on revision 940a2a5.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Supply current | at most 30 uA | 19.4 uA | typ | extracted core | met |
 | CMRR, 50 Hz, gain 4 | at least 80 dB | 99.8 dB | slow | extracted core | met |
-| CMRR, mismatch run | at least 80 dB | 89.2 dB | fast, sample 18 | extracted core, 30 samples per corner | met |
+| CMRR, mismatch run | at least 80 dB | 90.0 dB | fast, sample 12 | extracted core, 30 samples per corner | met |
 | Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.07 uVrms | fast | extracted core | met |
-| Bandwidth, gain 2 | at least 20 kHz | 33.1 kHz (47.1 kHz at fast, the bench alone) | slow | extracted core | met |
-| Bandwidth, gain 4 | at least 20 kHz | 22.15 kHz (27.97 kHz at fast, the bench alone) | slow | extracted core | met |
-| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast, the bench alone | extracted core | met |
-| Offset, 3 sigma, gain 4 | ±9 mV | 6.33 mV | fast, 30 samples | extracted core | met |
+| Bandwidth, gain 2 | at least 20 kHz | 33.2 kHz | slow | extracted core | met |
+| Bandwidth, gain 4 | at least 20 kHz | 22.16 kHz | slow | extracted core | met |
+| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast | extracted core | met |
+| Offset, 3 sigma, gain 4 | ±9 mV | -4.71 mV (mean - 3 sigma) | fast, 30 samples | extracted core | met |
 | Offset linearity, gain 2 | at most 1 % | 0.00035 % | slow | extracted core | met |
-| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.181 dB | fast | model against extracted core | met |
+| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.182 dB | fast | model against extracted core | met |
 | Main function, typical | ±1 % | -0.026 % | typ | extracted core | met |
 | Main function, every corner | ±2 % | -0.034 % | slow | extracted core | met |
-| Current-feedback loop phase margin | at least 45 deg | 53.3 deg | fast | extracted core | met |
-| Rail loop phase margin | at least 45 deg | 50.3 deg | fast | extracted core | met |
+| Current-feedback loop phase margin | at least 45 deg | 53.1 deg | fast | extracted core | met |
+| Rail loop phase margin | at least 45 deg | 50.1 deg | fast | extracted core | met |
 | Right-leg OTA phase margin | at least 45 deg | 78.1 deg | slow | extracted core | met |
-| Start-up | at most 1000 us | 415 us | slow | extracted core | met |
-| CMRR stretch, mismatch run | at least 95 dB | 89.2 dB | fast, sample 18 | extracted core | missed, gates nothing |
-| Bandwidth match stretch | 0.9 to 1.1 | 0.594 | fast, the bench alone | extracted core | missed, gates nothing |
+| Start-up | at most 1000 us | 416 us | slow | extracted core | met |
+| CMRR stretch, mismatch run | at least 95 dB | 90.0 dB | fast, sample 12 | extracted core | missed, gates nothing |
+| Bandwidth match stretch | 0.9 to 1.1 | 0.594 | fast | extracted core | missed, gates nothing |
 
-The project adds its own rows from the design reviews, each at the three corners:
+The project adds its own rows from the design reviews, each at the three corners. The four rating rows run at 0 C and at 70 C at each corner, in place of the corner's own temperature, so that the 3.6 V supply is judged cold as well as hot:
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Current-feedback loop margin | at least 50 deg | 53.3 deg | fast | extracted core | met |
+| Current-feedback loop margin | at least 50 deg | 53.1 deg | fast | extracted core | met |
 | Model transimpedance Rz, either amplifier | at least 100 MOhm | 60 GOhm | fast | extracted core | met |
-| Model inverting-input resistance ri | at most 55 kOhm | 40.7 kOhm | fast | extracted core | met |
+| Model inverting-input resistance ri | at most 55 kOhm | 40.9 kOhm | fast | extracted core | met |
 | Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.094 V | slow | extracted core | met |
-| Rail tracking, d vfp/d vp | at least 0.99 | 0.9994 | fast | extracted core | met |
+| Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
 | Rail tracking, d vfn/d vp | at least 0.99 | 0.9966 | fast | extracted core | met |
 | Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.89 V | fast | extracted core | met |
-| Q3 collector-emitter, start-up | at most 1.4 V | 1.328 V | slow | extracted core | met |
-| Q3 collector-emitter, faults | at most 1.4 V | 1.322 V | slow | extracted core | met |
-| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.73 V | slow | extracted core | met |
-| hv MOS gate-to-diffusion voltage | at most 3.3 V | 3.24 V | typ | extracted core | met |
-| hv MOS drain-source voltage | at most 3.3 V | 3.24 V | typ | extracted core | met |
+| Q3 collector-emitter, start-up | at most 1.4 V | 1.330 V | slow | extracted core | met |
+| Q3 collector-emitter, faults | at most 1.4 V | 1.324 V | slow | extracted core | met |
+| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.72 V | slow | extracted core | met |
+| hv MOS gate-to-diffusion voltage, stress transient | at most 3.3 V | 3.09 V (3.03 V at 0 C) | fast, 70 C | extracted core | met |
+| hv MOS drain-source voltage, stress transient | at most 3.3 V | 3.15 V (3.12 V at 0 C) | fast, 70 C | extracted core | met |
+| hv MOS gate-to-diffusion voltage, DC operating point of both gain states | at most 3.3 V | 2.26 V (2.14 V at 0 C) | fast, 70 C | extracted core | met |
+| hv MOS drain-source voltage, DC operating point of both gain states | at most 3.3 V | 2.92 V (2.82 V at 0 C) | fast, 70 C | extracted core | met |
 | Recovery after faults | at most 10 mV | 0.36 mV | slow | extracted core | met |
 | Output-pair current, least | at least 0.25 uA | 0.348 uA | slow | extracted core | met |
 | Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
-| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast (the bench alone) | extracted core | met |
+| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
 
-Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml --release`, ends SIGNOFF PASS on this revision: DRC clean, LVS matching 310 devices and 11 ports, 36.1 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 23.6 kHz at fast for the core alone on the extracted netlist (limit 20 kHz). The core is 1835 x 823 um. `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners were run on this revision for the stress and stability benches only: every loop converged, with at least 51.6 deg of current-feedback margin (slow_bcs) and 50.3 deg of rail margin (fast_hot_low), and the stress rows hold at ten crossings but miss at the three 3.6 V, 0 C crossings on one gain-network device (3.56 V at fs_cold_high). Both are on `signoff/pending`, and doc/crossings.md is still the table of the previous revision.
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml --release` on revision 940a2a5, ends SIGNOFF PASS: DRC clean, LVS matching 312 devices and 11 ports, 37.0 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 23.6 kHz at fast for the core alone on the extracted netlist (limit 20 kHz). The core is 1835 x 827 um (1.52 mm2). `make rules` finds no violation of LU.b or the wide-metal spacing rules. CROSSINGS_SUMMARY
 
 ![core layout](doc/plots/layout.png)
 
@@ -73,7 +75,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On this revision `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. `signoff run signoff/turmic.toml --release` was run on the revision before the KLU change of the bandwidth and right-leg benches and ended `SIGNOFF FAIL turmic (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the bandwidth and right-leg benches lost their operating points at fast (the right-leg crossover read 815 Hz from ngspice's transient fallback), which the KLU change mends (both benches at fast converge directly on this revision). The release run of the channel was not repeated on this revision. Without the release bars, `.ci/run` on a clean clone of the KLU revision ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS core`, with all 32 rows of the channel met at the three corners, both circuit faults caught, `make rules` passing and 164 tests passing.
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 940a2a5 both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient, after the point has settled. CI_SUMMARY
 
 ## Use
 

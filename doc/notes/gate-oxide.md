@@ -34,5 +34,13 @@ Attempt 6 is the design. The extracted figures at the three corners and the cros
 
 The largest figures left are on the sense chains while an input is held at a rail (about 3.1 to 3.2 V drain to source at fast), where the sense drain sits at its limit and the rail follows the clamped input. Gate-to-bulk voltage reaches 3.6 V on the PMOS devices whose gates sit at vss, but those are in inversion, so their oxide sees the channel at the source potential.
 
-## Open at the cold crossings
-The stress bench at the crossings of this revision meets both rows at ten of the thirteen crossings (3.05 to 3.20 V at 3.6 V and 70 C). At 3.6 V and 0 C one device misses: xmpu, the weak pull of the gain network's cascoded p-gate driver, reaches 3.56 V drain to source at fs_cold_high (3.49 V at sf_cold_high, 3.31 V at fast_cold) in the settled state after the faults. With the gain pin high, xmpu is off and nothing else holds its drain up_mid, which leakage at 0 C takes near vss. The node needs a defined path toward cm while xmpu is off, in the same way that hi and lo got theirs. This stays on signoff/pending.
+## Leakage-held nodes of the gain drive
+The stress bench at the crossings of the ratings revision met both rows at ten of the thirteen crossings. At 3.6 V and 0 C one device missed after the faults: xmpu, the weak pull of the gain network's cascoded p-gate driver, at 3.56 V drain to source at fs_cold_high (3.49 V at sf_cold_high, 3.31 V at fast_cold). With the gain pin high, xmpu is off, and nothing conducts into its drain up_mid, which leakage sets. At 0 C the cascode's leakage wins and takes the node near vss, while xmpu's source and gate sit at vdd. The 25 ms transient only shows where such a node starts, so the DC stress bench (benches/stress_dc.sp) now takes the operating point of each gain state with DC sources and checks every device there. On the earlier cell it gives 3.57 V drain to source and gate to drain on xmpu with the gain pin high (`signoff sim signoff/turmic.toml stress_dc --corner typ --at temp=0 --at vdd=3.6`, extracted core, up_mid at 0.03 V), and 3.31 V at the fast corner at 0 C.
+
+| Attempt | Change | Gate | Drain | Outcome |
+|---|---|---|---|---|
+| 7 | an NMOS from cm to up_mid gated by gain_high, and a PMOS from cm to down_mid gated by gain_low in a well on cm, each 0.5/1 um | 2.14 V | 2.82 V (extracted, DC, fast at 0 C) | met; every node of the drive sits at a rail or at cm through a conducting device in both gain states |
+
+Attempt 7 is the design. down_mid has the same weakness at gain 2, where xmnd is off and only leakage sets it. The earlier cell stayed at or under 3.13 V in that state at the points the review took, but the node gets the mirror of the up_mid hold, so that neither node depends on which leakage wins. On revision 940a2a5 the DC points of the extracted channel put up_mid at cm (1.50 V) with the gain pin high and at vdd with it low, down_mid at 0 V and at cm, and gate_p, gain_high and gain_low each at a rail or at cm, at typ, slow and fast at 0 C and fast at 70 C (`signoff sim signoff/turmic.toml stress_dc --corner CORNER --at temp=T`). The largest DC figure at fast and 0 C is 2.82 V drain to source on the vfn level shift of amplifier B, which carries its share of the supply by design, against 3.31 V on xmpu before.
+
+The rating rows now run at 0 C and at 70 C at each corner, and the DC bench has rows of its own (hv_gate_voltage_dc and hv_drain_voltage_dc). The release run on revision 940a2a5 gives 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C, where the ratings revision reached 3.31 V at fast_cold) and 2.92 V at the DC points. CROSSINGS_NOTE

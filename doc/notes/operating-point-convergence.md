@@ -26,3 +26,6 @@ With those two changes the right-leg and channel benches converged at fast, but 
 ## Fifth occurrence
 With hi and lo defined, the stability bench still lost an operating point at most crossings (a rail loop at sf_cold_low, sf_cold_high and sf_hot_high, the first current-feedback loop at slow_hot, fast_hot_low, fs_cold_low and fs_cold_high) and one rail loop fell back at slow. A full starting guess from a converged deck of the same circuit, including the split net, did not help, and the transient fallback ended at a wrong point (the gain network's Rg nodes at 0.15 V in place of 1.45 V). On the rail_a_p deck at sf_cold_low, 3000 iterations and 100 gmin and source steps still fell back, while a node shunt of 1e10 Ohm or the KLU solver (`.options klu`) each converged directly to the point of the converged deck (every node within 64 mV, the largest difference on the Q3 clamp node, which is off). The loop decks now use KLU. The circuit and the simulator tolerances are unchanged.
 The sign-off run of the same revision then lost the operating points of the bandwidth bench and the right-leg bench at fast, where the transient fallback gave a right-leg crossover of 815 Hz. Both decks now use KLU as well, and both converge directly at fast (gain-4 bandwidth 27.97 kHz, right-leg crossover 3.06 kHz, from `signoff sim signoff/turmic.toml BENCH --corner fast`).
+
+## Sixth occurrence
+The DC stress bench takes two operating points of the whole channel with DC sources and no transient. With the kit's default solver and no starting guess, gmin stepping, source stepping and ngspice's transient fallback all failed on the extracted core at fast, 0 C, with the gain pin high. With a .nodeset of the body, the right-leg output, both outputs and both inverting inputs at 1.5 V it converged at 0 C but failed at 70 C at typ and fast. KLU with the same guess converged at 0 C and 70 C at all three corners. The bench turns the transient fallback off (`optran 1 1 1 0 10u 0`), since a point from it need not be an equilibrium, so a point that Newton, gmin and source stepping cannot find writes no file and fails the run.
