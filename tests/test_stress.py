@@ -39,6 +39,12 @@ def run_post(folder):
     return result, figures
 
 
+def assert_fails(result, figures, text):
+    assert result.returncode != 0
+    assert not figures
+    assert text in result.stderr
+
+
 def peak_report(stderr, figure):
     match = re.search(rf"^{figure}: (\S+) V (.+) on (\S+) at (\S+) ms$", stderr, re.MULTILINE)
     assert match, f"no {figure} line in {stderr!r}"
@@ -57,36 +63,46 @@ def layout(folder, run_text, cells_text):
     return folder
 
 
-def copy_run(source, folder):
+def copy_run(source, folder, raws=("stress.raw",)):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("run.sp", "cells.spice", "stress.raw"):
+    for name in ("run.sp", "cells.spice") + raws:
         shutil.copy(source / name, folder / name)
     return folder
 
 
-@pytest.fixture(scope="session")
-def sims(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH, so the stress post cannot be checked"
-    run_text = (CASES / "stress_run.sp").read_text()
-    cells_text = (CASES / "stress_cells.spice").read_text()
+def truncate(path, keep):
+    # keep: a fraction of the file, or a negative count of bytes to cut from its end
+    content = path.read_bytes()
+    cut = len(content) + keep if keep < 0 else int(len(content) * keep)
+    path.write_bytes(content[:cut])
 
-    variants = {
-        "written": (run_text, cells_text),
-        "swapped": (run_text, replace_once(cells_text, XMN + XMP, XMP + XMN)),
-        "partial": (replace_once(run_text, WRITE_ALL, WRITE_SOME), cells_text),
-    }
+
+def simulate(factory, variants, raws):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the stress posts cannot be checked"
 
     # one ngspice at a time
     folders = {}
-    for name, (run_variant, cells_variant) in variants.items():
-        folder = layout(tmp_path_factory.mktemp(name), run_variant, cells_variant)
+    for name, (run_text, cells_text) in variants.items():
+        folder = layout(factory.mktemp(name), run_text, cells_text)
         result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=300)
         assert result.returncode == 0, result.stdout + result.stderr
-        assert (folder / "stress.raw").is_file(), f"{name}: ngspice wrote no stress.raw"
+        for raw in raws:
+            assert (folder / raw).is_file(), f"{name}: ngspice wrote no {raw}"
         folders[name] = folder
     return folders
+
+
+@pytest.fixture(scope="session")
+def sims(tmp_path_factory):
+    run_text = (CASES / "stress_run.sp").read_text()
+    cells_text = (CASES / "stress_cells.spice").read_text()
+    return simulate(tmp_path_factory, {
+        "written": (run_text, cells_text),
+        "swapped": (run_text, replace_once(cells_text, XMN + XMP, XMP + XMN)),
+        "partial": (replace_once(run_text, WRITE_ALL, WRITE_SOME), cells_text),
+    }, ("stress.raw",))
 
 
 # post on the stand-in deck
@@ -128,21 +144,14 @@ def test_kit_devices_are_passed_over(sims, tmp_path):
 @pytest.mark.parametrize("keep", [0.5, 0.9, -8])
 def test_truncated_raw_fails(sims, tmp_path, keep):
     folder = copy_run(sims["written"], tmp_path / "run")
-    path = folder / "stress.raw"
-    content = path.read_bytes()
-    cut = len(content) + keep if keep < 0 else int(len(content) * keep)
-    path.write_bytes(content[:cut])
+    truncate(folder / "stress.raw", keep)
     result, figures = run_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert "stress.raw" in result.stderr
+    assert_fails(result, figures, "stress.raw")
 
 
 def test_node_missing_from_raw_fails(sims):
     result, figures = run_post(sims["partial"])
-    assert result.returncode != 0
-    assert not figures
-    assert "xdut.xcore.mid" in result.stderr
+    assert_fails(result, figures, "xdut.xcore.mid")
 
 
 @pytest.mark.parametrize("name", ["run.sp", "cells.spice", "stress.raw"])
@@ -150,9 +159,7 @@ def test_missing_file_fails(sims, tmp_path, name):
     folder = copy_run(sims["written"], tmp_path / "run")
     (folder / name).unlink()
     result, figures = run_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert name in result.stderr
+    assert_fails(result, figures, name)
 
 
 def test_unknown_subcircuit_fails(sims, tmp_path):
@@ -160,9 +167,7 @@ def test_unknown_subcircuit_fails(sims, tmp_path):
     cells = (folder / "cells.spice").read_text()
     (folder / "cells.spice").write_text(replace_once(cells, XMN, XMN + "xodd hi lo level_shift\n"))
     result, figures = run_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert "level_shift" in result.stderr
+    assert_fails(result, figures, "level_shift")
 
 
 def test_no_devices_fails(sims, tmp_path):
@@ -289,38 +294,20 @@ def dc_report(stderr, figure):
     return float(match.group(1)), match.group(3), match.group(4)
 
 
-def copy_dc_run(source, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("run.sp", "cells.spice") + DC_FILES:
-        shutil.copy(source / name, folder / name)
-    return folder
-
-
 @pytest.fixture(scope="session")
 def dc_sims(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH, so the dc stress post cannot be checked"
     run_text = (CASES / "stress_dc_run.sp").read_text()
     cells_text = (CASES / "stress_cells.spice").read_text()
     swapped = replace_once(replace_once(run_text, HIGH_SOURCES, LOW_AS_HIGH),
                            LOW_SOURCES, HIGH_AS_LOW)
-
-    folders = {}
-    for name, text in (("written", run_text), ("swapped", swapped)):
-        folder = layout(tmp_path_factory.mktemp(f"dc_{name}"), text, cells_text)
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=300)
-        assert result.returncode == 0, result.stdout + result.stderr
-        for raw in DC_FILES:
-            assert (folder / raw).is_file(), f"{name}: ngspice wrote no {raw}"
-        folders[name] = folder
-    return folders
+    return simulate(tmp_path_factory, {"dc_written": (run_text, cells_text),
+                                       "dc_swapped": (swapped, cells_text)}, DC_FILES)
 
 
 @pytest.mark.parametrize("order, gate_state, drain_state",
                          [("written", "high", "low"), ("swapped", "low", "high")])
 def test_peaks_of_both_gain_states(dc_sims, order, gate_state, drain_state):
-    result, figures = run_dc_post(dc_sims[order])
+    result, figures = run_dc_post(dc_sims[f"dc_{order}"])
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"vgs_max", "vds_max", "devices"}
     assert figures["vgs_max"] == pytest.approx(VGS_MAX, abs=TOLERANCE)
@@ -335,40 +322,29 @@ def test_peaks_of_both_gain_states(dc_sims, order, gate_state, drain_state):
 @pytest.mark.parametrize("name", DC_FILES)
 def test_failed_operating_point_fails(dc_sims, tmp_path, name):
     # a failed op writes no file, so the other state alone must not pass
-    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    folder = copy_run(dc_sims["dc_written"], tmp_path / "run", DC_FILES)
     (folder / name).unlink()
     result, figures = run_dc_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert name in result.stderr
+    assert_fails(result, figures, name)
 
 
 def test_other_state_read_twice_fails(dc_sims, tmp_path):
-    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    folder = copy_run(dc_sims["dc_written"], tmp_path / "run", DC_FILES)
     shutil.copy(folder / "dc_low.raw", folder / "dc_high.raw")
     result, figures = run_dc_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert "not the gain-high operating point" in result.stderr
+    assert_fails(result, figures, "not the gain-high operating point")
 
 
 def test_transient_in_place_of_an_operating_point_fails(sims, dc_sims, tmp_path):
-    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
+    folder = copy_run(dc_sims["dc_written"], tmp_path / "run", DC_FILES)
     shutil.copy(sims["written"] / "stress.raw", folder / "dc_low.raw")
     result, figures = run_dc_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert "not an operating point" in result.stderr
+    assert_fails(result, figures, "not an operating point")
 
 
 @pytest.mark.parametrize("keep", [0.5, -8])
 def test_truncated_operating_point_fails(dc_sims, tmp_path, keep):
-    folder = copy_dc_run(dc_sims["written"], tmp_path / "run")
-    path = folder / "dc_high.raw"
-    content = path.read_bytes()
-    cut = len(content) + keep if keep < 0 else int(len(content) * keep)
-    path.write_bytes(content[:cut])
+    folder = copy_run(dc_sims["dc_written"], tmp_path / "run", DC_FILES)
+    truncate(folder / "dc_high.raw", keep)
     result, figures = run_dc_post(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert "dc_high.raw" in result.stderr
+    assert_fails(result, figures, "dc_high.raw")
