@@ -24,7 +24,9 @@ let iq_max_ua = (iq_a+iq_b+abs(iq_a-iq_b))/2
 print iq_min_ua iq_max_ua
 
 save v(xcore.xa.vfp) v(xcore.xa.vfn) v(xcore.xb.vfp) v(xcore.xb.vfn) v(xcore.vna) v(xcore.vnb) v(xcore.xa.nsp) v(xcore.xa.nsn) v(xcore.xb.nsp) v(xcore.xb.nsn) v(inp)
-dc vin 0 $&vtop 0.01
+* 5 mv steps: at 3.0 v and 0 c (sf and fs) 10 mv steps lost the sweep where the input
+* clamp takes over, near 2.4 v
+dc vin 0 $&vtop 0.005
 let tpa = deriv(v(xcore.xa.vfp))
 let tna = deriv(v(xcore.xa.vfn))
 let tpb = deriv(v(xcore.xb.vfp))

@@ -107,7 +107,7 @@ Run the tests of the measurement code and of the layout rule script:
 | benches | ngspice decks of each row, the electrode model, the references, the loop-gain bench, the model bench, the record deck and the runner that finds devices in the extracted core |
 | layout | the core's layout script, its extraction step, the plot and the layout rule script |
 | model | the Verilog-A model of one amplifier and the channel model around it |
-| measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress, the model's parameters and the record |
+| measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress over a transient and at the operating points of both gain states, the model's parameters and the record |
 | tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the runs outside the locked corners |

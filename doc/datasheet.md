@@ -2,7 +2,7 @@
 
 Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4. Turmic has no clocked logic: the gain pin drives the gain network's hv input stage directly, so no logic flow applies.
 
-Each figure on this page names its source. "Extracted core" means transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 940a2a5, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` (extracted core) and, for CMRR, from the mismatch samples of that sign-off run; the record's curves by `make record` (model).
+Each figure on this page names its source. "Extracted core" means transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 940a2a5, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` on revision b9fed58 (extracted core), the CMRR curve from the 8 mismatch samples that `make sim` draws, and the record's curves by `make record` (model).
 
 ## Pins
 
@@ -63,7 +63,7 @@ Input-referred noise density at gain 4, with the 0.5 to 150 Hz band shaded:
 
 ![noise](plots/noise.png)
 
-CMRR of the worst and the median of the 30 mismatch samples at typ, right-leg loop open. The nominal netlist is exactly symmetric, so its CMRR is numerical and is not shown:
+CMRR of the worst and the median of the 8 mismatch samples that `make sim` draws at typ, right-leg loop open. The nominal extracted core gives 100.5 dB at 50 Hz (release run), which the differences between the two amplifiers' drawn wiring set; it is not shown:
 
 ![cmrr](plots/cmrr.png)
 
@@ -71,7 +71,7 @@ Whole channel through the electrode models at gain 4, with 150 mV of split offse
 
 ![channel](plots/channel.png)
 
-The drawn core, both amplifiers mirrored about the gain network (1835 x 827 um, from `make layout` on revision 940a2a5):
+The drawn core, with the two amplifiers placed as mirror images about the gain network but wired differently (1835 x 827 um, from `make layout` on revision 940a2a5):
 
 ![layout](plots/layout.png)
 
