@@ -31,4 +31,4 @@ The sign-off run of the same revision then lost the operating points of the band
 The DC stress bench takes two operating points of the whole channel with DC sources and no transient. With the kit's default solver and no starting guess, gmin stepping, source stepping and ngspice's transient fallback all failed on the extracted core at fast, 0 C, with the gain pin high. With a .nodeset of the body, the right-leg output, both outputs and both inverting inputs at 1.5 V it converged at 0 C but failed at 70 C at typ and fast. KLU with the same guess converged at 0 C and 70 C at all three corners. The bench turns the transient fallback off (`optran 1 1 1 0 10u 0`), since a point from it need not be an equilibrium, so a point that Newton, gmin and source stepping cannot find writes no file and fails the run.
 
 ## Seventh occurrence
-The crossings of revision 940a2a5 lost the rails bench at sf_cold_low and fs_cold_low (3.0 V, 0 C): its DC sweep of both inputs from 0 V to vdd in 10 mV steps stopped at 2.41 V, where the input clamps take over, with gmin stepping, source stepping and the transient fallback all failing on the bias block's replica npn13G2. The same crossings of revision 35b960b fail the same way, so the ratings change brought it. KLU did not help, and a sweep downward from vdd failed at its first point. With 5 mV steps the sweep passes the knee at both crossings, and the nodes move smoothly through it (vfp of amplifier a levels off at 2.98 V and the inverting input at 2.37 V), so the bench now steps 5 mV.
+The crossings of revision 940a2a5 lost the rails bench at sf_cold_low and fs_cold_low (3.0 V, 0 C): its DC sweep of both inputs from 0 V to vdd in 10 mV steps stopped at 2.41 V, where the input clamps take over, with gmin stepping, source stepping and the transient fallback all failing on the bias block's replica npn13G2. The bench fails the same way at sf_cold_low on revision 35b960b, before the gain drive's change. KLU did not help, and a sweep downward from vdd failed at its first point. With 5 mV steps the sweep passes the knee at both crossings, and the nodes move smoothly through it (vfp of amplifier a levels off at 2.98 V and the inverting input at 2.37 V), so the bench now steps 5 mV.
