@@ -208,7 +208,7 @@ The drawn core, its sign-off and the Verilog-A model were reviewed as a new user
      - At fast (3.6 V, 70 C) with one input held at vss and the body driven below ground, the vfn sense device saw 3.82 V gate to drain, and the output followers 3.60 V drain to source, against the 3.3 V rating. 33 of 286 MOS devices exceeded 3.3 V at some time: while an input sat at a rail, for about 12 us at start-up, and for 0.4 us at a gain toggle.
      - serious
      - The rule of the architecture (section "Device ratings") applied to every block: each input is held about 0.3 V inside the rails behind 25 kOhm; limits on both sense drains, returning through a diode on each side; a series device with its gate at a rail on the vfp level shift, the balance current, the bias outputs and the M2 replica; drain cascodes on the class-AB followers; the right-leg OTA's xp and xn held inside the rails with both output devices cascoded; and a precharge capacitor on every bias line, so that a fast supply ramp does not leave a line at a rail while its 0.5 uA charges the gate load (design note on gate oxide and drain stress, attempts 4 to 6).
-     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at 0 C and 70 C at the three corners (3.15 V at most, fast at 70 C, release run on revision 940a2a5), and the stress bench at every crossing (doc/crossings.md).
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at 0 C and 70 C at the three corners (3.15 V at most, fast at 70 C, release run on revision 118b89f), and the stress bench at every crossing (doc/crossings.md).
      - covered; the three 3.6 V, 0 C crossings missed on xmpu of the gain drive until RV14 was mended
    * - RV10
      - At the sf_hot_high crossing the start-up bench took its final values from a separate operating point, which failed, and so found no settling time.
@@ -288,5 +288,5 @@ The revision with the ratings change was read again as netlists, benches and doc
      - Gain pin high, 3.6 V, 0 C, DC operating point of the extracted channel: up_mid, the drain of the p-gate driver's weak pull xmpu, rests at 0.03 V while xmpu's source and gate sit at vdd, so xmpu has 3.57 V drain to source and gate to drain (tt; 3.31 V at ff). Nothing conducts into the node while xmpu is off, so leakage sets it, and at 0 C it goes to vss. The locked corners missed it because their only 3.6 V corner is hot, and the 25 ms stress transient cannot show a node that settles over seconds.
      - serious
      - Each mid node of the p-gate driver is held at cm while its own pull is off: an NMOS from cm to up_mid gated by gain_high (on at gain 4), and a PMOS from cm to down_mid gated by gain_low (on at gain 2), in a well of its own on cm. In both gain states every node of the drive then sits at a rail or at cm through a conducting device (design note on gate oxide and drain stress, attempt 7).
-     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at 0 C and 70 C at each corner, and the new rows ``hv_gate_voltage_dc`` and ``hv_drain_voltage_dc`` (the DC stress bench, every device at the operating point of each gain state, at 0 C and 70 C; a failed operating point fails the run). Release run on revision 940a2a5: at most 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C) and 2.92 V at the DC points. The stress and DC stress benches at every crossing (doc/crossings.md). Tests of the DC post in tests/test_stress.py.
+     - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at 0 C and 70 C at each corner, and the new rows ``hv_gate_voltage_dc`` and ``hv_drain_voltage_dc`` (the DC stress bench, every device at the operating point of each gain state, at 0 C and 70 C; a failed operating point fails the run). Release run on revision 118b89f: at most 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C) and 2.92 V at the DC points. The stress and DC stress benches at every crossing (doc/crossings.md). Tests of the DC post in tests/test_stress.py.
      - covered

@@ -21,7 +21,7 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 940a2a5, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 34 rows met. Later revisions change only documents, the record's generator and the record itself, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The mismatch figures moved from the previous release (offset 6.33 mV to 4.71 mV at fast, worst CMRR sample 89.2 dB to 90.0 dB). The fixed seeds now fall on a netlist with two more devices, and the samples are new draws: `signoff sim signoff/turmic.toml offset --corner typ --samples 3` gives -1.50, +1.14 and -1.57 mV on revision 35b960b and +1.07, -0.27 and -1.47 mV on revision 940a2a5.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 118b89f, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 34 rows met. Later revisions change only documents, the record and the pending list, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The mismatch figures moved from the previous release (offset 6.33 mV to 4.71 mV at fast, worst CMRR sample 89.2 dB to 90.0 dB). The fixed seeds now fall on a netlist with the gain drive's two new devices, and the samples are new draws: `signoff sim signoff/turmic.toml offset --corner typ --samples 3` gives -1.50, +1.14 and -1.57 mV on revision 35b960b and +1.07, -0.27 and -1.47 mV on revision 940a2a5.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The project adds its own rows from the design reviews, each at the three corners
 | Model inverting-input resistance ri | at most 55 kOhm | 40.9 kOhm | fast | extracted core | met |
 | Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.094 V | slow | extracted core | met |
 | Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
-| Rail tracking, d vfn/d vp | at least 0.99 | 0.9966 | fast | extracted core | met |
+| Rail tracking, d vfn/d vp | at least 0.99 | 0.9965 | fast | extracted core | met |
 | Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.89 V | fast | extracted core | met |
 | Q3 collector-emitter, start-up | at most 1.4 V | 1.330 V | slow | extracted core | met |
 | Q3 collector-emitter, faults | at most 1.4 V | 1.324 V | slow | extracted core | met |
@@ -67,7 +67,7 @@ The project adds its own rows from the design reviews, each at the three corners
 | Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
 | Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
 
-Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml --release` on revision 940a2a5, ends SIGNOFF PASS: DRC clean, LVS matching 312 devices and 11 ports, 37.0 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 23.6 kHz at fast for the core alone on the extracted netlist (limit 20 kHz). The core is 1835 x 827 um (1.52 mm2). `make rules` finds no violation of LU.b or the wide-metal spacing rules. CROSSINGS_SUMMARY
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. A third fault, in the layout, is in the core's configuration. The core's own configuration, `signoff run signoff/core.toml --release` on revision 118b89f, ends SIGNOFF PASS: DRC clean, LVS matching 312 devices and 11 ports, 37.0 pF of extracted wiring, the planted layout fault caught, and a gain-4 bandwidth of 23.6 kHz at fast for the core alone on the extracted netlist (limit 20 kHz). The core is 1835 x 827 um (1.52 mm2). `make rules` finds no violation of LU.b or the wide-metal spacing rules. The crossings outside the locked corners (`make crossings`, doc/crossings.md) were run on revision 118b89f: all 91 runs, every bench of the table at all 13 crossings, met every row. Over the stress transient the largest figures are 3.09 V gate (fast_wcs) and 3.20 V drain to source (fs_cold_high and fs_hot_high, both at 70 C), and 3.13 V at 3.6 V and 0 C (fs_cold_high), where the ratings revision reached 3.56 V. At the DC points the largest are 2.32 V and 2.92 V. The least current-feedback margin is 51.4 deg (slow_bcs) and the least rail margin 50.1 deg (fast_hot_low).
 
 ![core layout](doc/plots/layout.png)
 
@@ -75,7 +75,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On revision 940a2a5 both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient, after the point has settled. CI_SUMMARY
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 118b89f both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient, after the point has settled. CI_SUMMARY
 
 ## Use
 
@@ -97,7 +97,7 @@ Run the tests of the measurement code and of the layout rule script:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make signoff` runs the whole sign-off of the channel, which takes about 20 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md`, and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
+`make signoff` runs the whole sign-off of the channel, which takes about 20 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md` (91 runs, three at a time, about 45 minutes on 8 cores), and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4. Turmic has no clocked logic: the gain pin drives the gain network's hv input stage directly, so no logic flow applies.
 
-Each figure on this page names its source. "Extracted core" means transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 940a2a5, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` on revision b9fed58 (extracted core), the CMRR curve from the 8 mismatch samples that `make sim` draws, and the record's curves by `make record` (model).
+Each figure on this page names its source. "Extracted core" means transistors, with the core (both amplifiers and the gain network) drawn and its extracted netlist simulated, and the bias and right-leg blocks as schematics with estimated wire loads. "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 118b89f, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` on revision b9fed58 (extracted core), the CMRR curve from the 8 mismatch samples that `make sim` draws, and the record's curves by `make record` (model).
 
 ## Pins
 
@@ -51,7 +51,7 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors 
 | Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 60 GOhm | fast |
 | Inverting-input resistance ri | model parameter | at most 55 kOhm | 40.9 kOhm | fast |
 
-All figures in the table are from the extracted core, from the release run above. The model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.15 V drain to source, fast at 70 C; 3.12 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.92 V). CROSSINGS_SENTENCE
+All figures in the table are from the extracted core, from the release run above. The model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.15 V drain to source, fast at 70 C; 3.12 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.92 V). At the 13 crossings of doc/crossings.md (revision 118b89f) the largest figures are 3.20 V over the transient and 2.92 V at the DC points.
 
 ## Typical curves
 

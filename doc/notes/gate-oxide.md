@@ -43,4 +43,4 @@ The stress bench at the crossings of the ratings revision met both rows at ten o
 
 Attempt 7 is the design. down_mid has the same weakness at gain 2, where xmnd is off and only leakage sets it. The earlier cell stayed at or under 3.13 V in that state at the points the review took, but the node gets the mirror of the up_mid hold, so that neither node depends on which leakage wins. On revision 940a2a5 the DC points of the extracted channel put up_mid at cm (1.50 V) with the gain pin high and at vdd with it low, down_mid at 0 V and at cm, and gate_p, gain_high and gain_low each at a rail or at cm, at typ, slow and fast at 0 C and fast at 70 C (`signoff sim signoff/turmic.toml stress_dc --corner CORNER --at temp=T`). The largest DC figure at fast and 0 C is 2.82 V drain to source on the vfn level shift of amplifier B, which carries its share of the supply by design, against 3.31 V on xmpu before.
 
-The rating rows now run at 0 C and at 70 C at each corner, and the DC bench has rows of its own (hv_gate_voltage_dc and hv_drain_voltage_dc). The release run on revision 940a2a5 gives 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C, where the ratings revision reached 3.31 V at fast_cold) and 2.92 V at the DC points. CROSSINGS_NOTE
+The rating rows now run at 0 C and at 70 C at each corner, and the DC bench has rows of its own (hv_gate_voltage_dc and hv_drain_voltage_dc). The release run on revision 118b89f gives 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C, where the ratings revision reached 3.31 V at fast_cold) and 2.92 V at the DC points. The crossings of revision 118b89f (doc/crossings.md) meet all four rating rows at every crossing. At 3.6 V and 0 C the stress transient reaches 3.13 V at fs_cold_high, 3.10 V at sf_cold_high and 3.12 V at fast_cold, against 3.56, 3.49 and 3.31 V before. The largest figure at any crossing is 3.20 V drain to source over the transient (fs_cold_high and fs_hot_high, both at 70 C) and 2.92 V at the DC points.
