@@ -21,7 +21,7 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 118b89f, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 34 rows met. Later revisions change only documents, the record and the pending list, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The mismatch figures moved from the previous release (offset 6.33 mV to 4.71 mV at fast, worst CMRR sample 89.2 dB to 90.0 dB). The fixed seeds now fall on a netlist with the gain drive's two new devices, and the samples are new draws: `signoff sim signoff/turmic.toml offset --corner typ --samples 3` gives -1.50, +1.14 and -1.57 mV on revision 35b960b and +1.07, -0.27 and -1.47 mV on revision 940a2a5.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 118b89f, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 34 rows met. Later revisions change only documents, the record and the pending list, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The mismatch figures moved from those of the ratings revision (its release run on 1890330, whose circuit 35b960b keeps: offset 6.33 mV to 4.71 mV at fast, worst CMRR sample 89.2 dB to 90.0 dB). The fixed seeds now fall on a netlist with the gain drive's two new devices, and the samples are new draws: `signoff sim signoff/turmic.toml offset --corner typ --samples 3` gives -1.50, +1.14 and -1.57 mV on revision 35b960b and +1.07, -0.27 and -1.47 mV on revision 940a2a5.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On revision 118b89f both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient, after the point has settled. CI_SUMMARY
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 118b89f both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient. The note was not looked into further on this revision. Without the release bars, `.ci/run` on a clean clone of revision 398e41e with an empty HOME ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 34 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing and 172 tests passing, in 16 minutes on 8 cores.
 
 ## Use
 
