@@ -14,8 +14,8 @@ stress.raw, named as ngspice names them (xdut.xcore.xa.vfp).
 
 The DC bench writes the operating point of each gain state to its own file,
 dc_high.raw and dc_low.raw, and every device is checked in both.  A failed
-operating point stops ngspice's script before its file is written, so a
-missing file fails the post.  Each file must hold one real plot of one point
+operating point leaves ngspice no plot to write, so its file is missing and
+the post fails.  Each file must hold one real plot of one point
 with no time or frequency scale, and its top-level gain net must sit at vdd
 (high) or at vss (low), within a tenth of the supply, so that a plot left
 over from the other state is not read twice.

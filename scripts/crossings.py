@@ -125,10 +125,10 @@ def judge(result, rows):
     for row in rows:
         name = row["name"]
         state, detail = result["status"].get(name, (None, ""))
-        value, setting = min(result["values"].get(name, [(None, "")]),
-                             key=lambda entry: margin(row, entry[0]) if entry[0] is not None else 0)
-        if setting:
-            setting = f" at {setting}"
+        # the worst of a row's settings is the one with the least margin to its limits
+        entries = result["values"].get(name)
+        value, setting = min(entries, key=lambda entry: margin(row, entry[0])) if entries else (None, "")
+        setting = f" at {setting}" if setting else ""
         if state is None or (value is None and state != "not measured"):
             reason = result["last_line"] or "no output"
             if result["code"] not in (0, 1):
