@@ -75,7 +75,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On revision 118b89f both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient. The note was not looked into further on this revision. Without the release bars, `.ci/run` on a clean clone of revision 398e41e with an empty HOME ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 34 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing and 172 tests passing, in 16 minutes on 8 cores.
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 118b89f both configurations end SIGNOFF PASS under them: `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. The channel's run printed one note beside its verdict: the operating point of the whole-channel transient bench converged only by ngspice's transient fallback. That bench takes its figure from 0.1 to 0.3 s of its own transient. The note was not looked into further on this revision. Without the release bars, `.ci/run` on a clean clone of revision d12f8a5 with an empty HOME ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 34 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing and 172 tests passing, in 16 minutes on 8 cores.
 
 ## Use
 
