@@ -18,14 +18,14 @@ sim: $(NETLIST)
 test:
 	python3 -m pytest -q tests
 
-$(GDS): layout/core.py cells/core.spice cells/cfoa.spice cells/gain_net.spice
+$(GDS): layout/core.py layout/common.py cells/core.spice cells/cfoa.spice cells/gain_net.spice
 	$(PYTHON_EXE) layout/core.py
 
 $(NETLIST): $(GDS) layout/extracted.py
 	$(PYTHON_EXE) layout/extracted.py
 
-rules: $(GDS)
-	$(PYTHON_EXE) layout/rules.py $(GDS)
+rules: $(NETLIST)
+	$(PYTHON_EXE) layout/rules.py $(GDS) --netlist $(NETLIST)
 
 signoff: $(NETLIST)
 	signoff run $(CONFIG)

@@ -24,7 +24,13 @@ for level in range(2, 6):
 WIDE_SPACING.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
 
 LAYERS = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block",
-          "DigiSub.drawing", "IND.drawing"] + sorted({f"{row[1]}.drawing" for row in WIDE_SPACING})
+          "DigiSub.drawing", "IND.drawing", "PolyRes.drawing"] + sorted(
+              {f"{row[1]}.drawing" for row in WIDE_SPACING})
+
+# signoff's extraction ties each net that reaches no device terminal to ground through a
+# resistor named Rfloat, and names such a net after a point of it: net_X_Y in um, with
+# '_' for the decimal point and 'n' for a minus sign
+FLOATING = re.compile(r"rfloat\S*\s+(\S+)", re.IGNORECASE)
 
 
 class RuleError(Exception):
@@ -172,12 +178,66 @@ def wide_spacing(layout, cell, numbers, rule):
     return list(markers.each()), place, f"space {worst.distance() * dbu:.3f} um"
 
 
+def places(name):
+    """Every point that a net_X_Y name can stand for (the split of its words is not unique)."""
+    if not name.startswith("net_"):
+        return []
+    words = name[len("net_"):].split("_")
+
+    def number(parts):
+        text = ".".join(parts)
+        sign = -1.0 if text.startswith("n") else 1.0
+        return sign * float(text[1:] if sign < 0 else text) if re.fullmatch(r"n?\d+(\.\d+)?", text) else None
+
+    found = []
+    for cut in (1, 2):
+        if 1 <= len(words) - cut <= 2:
+            x, y = number(words[:cut]), number(words[cut:])
+            if x is not None and y is not None:
+                found.append((x, y))
+    return found
+
+
+def floating(layout, cell, numbers, path):
+    """Floating nets of an extracted netlist that lie in no poly resistor's body.
+
+    The extraction writes the body of every rppd and rhigh (PolyRes) as a net of its own,
+    with its capacitance and no connection, which the kit's resistor model already holds
+    between the terminals and the substrate; those are counted and reported, not failed.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"no extracted netlist at {path}")
+    names = [match.group(1) for match in map(FLOATING.match, path.read_text().splitlines()) if match]
+    bodies = list(region(layout, cell, numbers, "PolyRes.drawing").each())
+    dbu = layout.dbu
+    violations, used = [], set()
+    for name in names:
+        points = [db.DPoint(x, y).to_itype(dbu) for x, y in places(name)]
+        found = {index for index, body in enumerate(bodies) for point in points
+                 if body.inside(point)}
+        # a resistor's body is one net: a second floating net in it is something else
+        if len(found) == 1 and not found & used:
+            used |= found
+        else:
+            violations.append(name)
+    note = (f"{len(used)} of {len(names)} floating nets are poly resistor bodies, "
+            f"{len(bodies)} bodies drawn")
+    if not violations:
+        return [], None, note
+    first = places(violations[0])
+    where = db.DPoint(*first[0]) if first else None
+    return violations, where, f"{violations[0]} is in no resistor body; {note}"
+
+
 # report
 
 def main():
     parser = argparse.ArgumentParser(description="Latch-up tie reach and wide-metal spacing on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, by default the only top cell")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, whose floating nets "
+                        "(an Rfloat each) are checked as well")
     arguments = parser.parse_args()
 
     try:
@@ -189,6 +249,9 @@ def main():
             name, layer, space, width, run = rule
             limit = f"{layer} space {space:g} um beside width > {width:g} um, run > {run:g} um"
             results.append((name, limit, wide_spacing(layout, cell, numbers, rule)))
+        if arguments.netlist:
+            results.append(("float", "no floating net in the extracted netlist but a poly "
+                            "resistor's body", floating(layout, cell, numbers, arguments.netlist)))
     except RuleError as error:
         print(f"rules: error: {error}", file=sys.stderr)
         return 2

@@ -185,3 +185,58 @@ def test_empty_layout(tmp_path):
     result, _, _ = run_rules(build(tmp_path, cases.empty))
     assert result.returncode == 2
     assert "holds no shapes" in result.stderr
+
+
+# floating nets of the extracted netlist
+
+def netlist(tmp_path, *names):
+    path = tmp_path / "extracted.spice"
+    lines = [".subckt core a b", "R0 a b rppd l=20u w=1u"]
+    lines += [f"Rfloat{index} {name} 0 1e15" for index, name in enumerate(names)]
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return path
+
+
+def test_resistor_bodies_are_not_violations(tmp_path):
+    gds = build(tmp_path, cases.resistor_bodies)
+    result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, "net_0_0_61", "net_10_5_3"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert counts["float"] == 0
+    assert "2 of 2 floating nets are poly resistor bodies, 2 bodies drawn" in result.stdout
+
+
+def test_floating_wire_fails(tmp_path):
+    gds = build(tmp_path, cases.resistor_bodies)
+    result, counts, worst = run_rules(gds, "--netlist",
+                                      netlist(tmp_path, "net_0_0_61", "net_n5_25_2_5"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert failing(counts) == ["float"]
+    assert "net_n5_25_2_5 is in no resistor body" in worst["float"]
+    assert "at (-5.250, 2.500)" in worst["float"]
+
+
+def test_second_floating_net_in_one_body_fails(tmp_path):
+    gds = build(tmp_path, cases.resistor_bodies)
+    result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, "net_0_0_61", "net_0_5_10"))
+    assert result.returncode == 1
+    assert counts["float"] == 1
+
+
+def test_floating_net_of_another_name_fails(tmp_path):
+    gds = build(tmp_path, cases.resistor_bodies)
+    result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, "xa_stray"))
+    assert result.returncode == 1
+    assert counts["float"] == 1
+
+
+def test_no_floating_net(tmp_path):
+    result, counts, _ = run_rules(build(tmp_path, cases.resistor_bodies), "--netlist",
+                                  netlist(tmp_path))
+    assert result.returncode == 0 and counts["float"] == 0
+
+
+def test_missing_netlist(tmp_path):
+    result, _, _ = run_rules(build(tmp_path, cases.resistor_bodies), "--netlist",
+                             tmp_path / "absent.spice")
+    assert result.returncode == 2
+    assert "no extracted netlist" in result.stderr

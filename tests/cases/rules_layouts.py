@@ -67,3 +67,12 @@ def two_tops(path):
 
 def empty(path):
     write(path, [])
+
+
+POLYRES = (128, 0)
+
+
+def resistor_bodies(path):
+    # two poly resistor bodies, 1 by 20 um, at x 0 and 10 um; no device near a tie matters
+    write(path, [(POLYRES, (0, 0.6, 1, 20.6)), (POLYRES, (10, 0.6, 11, 20.6)),
+                 (ACTIV, (30, 0, 31, 1)), (PSD, (29.5, -0.5, 31.5, 1.5))])
