@@ -17,6 +17,8 @@ xpatient inp inn rld body patient vos=150m vsig=1m fsig=10
 
 * gain from the signal's fourier component over whole periods of 10 hz and 50 hz
 .nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.8 v(outn)=1.2 v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
+* KLU finds the starting point directly (operating-point note)
+.options klu
 
 .control
 set num_threads=1

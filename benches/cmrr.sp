@@ -22,8 +22,13 @@ xelr body rle electrode
 
 
 .nodeset v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
+
+* KLU finds the operating point of every mismatch sample; the transient fallback is off,
+* since its point need not be an equilibrium (operating-point note)
+.options klu
 .control
 set num_threads=1
+optran 1 1 1 0 10u 0
 save v(outp) v(outn)
 ac dec 10 1 100k
 let vout = v(outp)-v(outn)
