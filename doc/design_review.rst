@@ -95,6 +95,7 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - Mismatch is simulated at the typical corner only.
      - minor
      - The locked rows ``cmrr_mismatch`` and ``offset`` run 30 samples at each of the three corners.
+     - Rows ``cmrr_mismatch`` and ``offset`` in every sign-off run.
      - covered
    * - DR15
      - Q3 sits at 0.72 V at fast, 70 C, and the sense Vgs is 0.95 V at slow.
@@ -192,7 +193,7 @@ Halving every unit of the gain network (Rf 150 kOhm, Rg 300 kOhm at gain 2), wit
 Review of the drawn core and the model
 --------------------------------------
 
-The drawn core, its sign-off and the Verilog-A model were reviewed as a new user would meet them, on a clean clone. Four findings came out of it. RV13, the floorplan of the core, belongs to the drawing of the remaining blocks.
+The drawn core, its sign-off and the Verilog-A model were reviewed as a new user would meet them, on a clean clone. Four findings came out of it. RV13, the floorplan of the core, was taken up with RV15 in the redraw of the core (last section).
 
 .. list-table::
    :header-rows: 1
@@ -289,4 +290,32 @@ The revision with the ratings change was read again as netlists, benches and doc
      - serious
      - Each mid node of the p-gate driver is held at cm while its own pull is off: an NMOS from cm to up_mid gated by gain_high (on at gain 4), and a PMOS from cm to down_mid gated by gain_low (on at gain 2), in a well of its own on cm. In both gain states every node of the drive then sits at a rail or at cm through a conducting device (design note on gate oxide and drain stress, attempt 7).
      - Rows ``hv_gate_voltage`` and ``hv_drain_voltage`` at 0 C and 70 C at each corner, and the new rows ``hv_gate_voltage_dc`` and ``hv_drain_voltage_dc`` (the DC stress bench, every device at the operating point of each gain state, at 0 C and 70 C; a failed operating point fails the run). Release run on revision 118b89f: at most 3.15 V over the transient (fast, 70 C; 3.12 V at 0 C) and 2.92 V at the DC points. The stress and DC stress benches at every crossing (doc/crossings.md). Tests of the DC post in tests/test_stress.py.
+     - covered
+
+Review of the drawn core's floorplan and symmetry
+-------------------------------------------------
+
+The drawn core was measured again on a clean clone of the ratings revision: its area from the core's sign-off, the floating nets of its extracted netlist, and the total extracted capacitance of each net of amplifier A against its twin in B, with the common-mode rejection of the nominal extracted core beside that of the schematic. RV13 was found before; RV15 is new. Both were mended by one redraw of the core (the layout note).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV13
+     - The core was 1835 by 823 um, 1.51 mm2 (core.area_um2), against about 0.15 mm2 of devices and MIM: the device rows filled the top, the MIMs the bottom, and a band of about 350 um between them held only long vertical wires. The extraction held 90 floating nets, each an Rfloat to ground, taken for wire pieces in that band.
+     - moderate (layout)
+     - Eight rows, each of A's part, the axis and B's mirror image; A's 29 resistors lying down in a stack of 14 lines in place of a 440 um row of upright ones; the MIMs in the two bottom rows; Metal4 columns near each net's pins in place of Metal2 columns beside the rows, so that no track runs across the core to reach a side. The core is now 939 by 391 um, 0.367 mm2. The 90 floating nets are not wires: each lies in the body of one of the core's 90 poly resistors, which the extraction writes as a net of its own (layout note, section on floating nets); the new drawing has the same 90 and no other.
+     - Row ``core_area`` of the core's own configuration (at most 400000 um2; 367420 um2, ``signoff run signoff/core.toml --release`` on revision 39dea98), DRC and LVS clean. ``make rules`` fails on any floating net of the extracted netlist that lies in no resistor body (all 90 lie in bodies; tests in tests/test_rules.py).
+     - covered for the area and for floating wires; the requirement of no Rfloat at all is open in signoff/pending as a tool item, since every poly resistor body gives one
+   * - RV15
+     - Typ, no mismatch, CMRR at 50 Hz, gain 4: 195.4 dB on the schematic and 100.4 dB on the extracted core, so the drawing alone set the nominal figure. Twin nets of A and B differed in total extracted capacitance by up to 118 fF (lo), 83 fF (b1), 74 fF (ccp), and outp and outn by 34 fF. The placement mirrored A onto B, but tracks shared slots across the halves and side columns went to one side. The input followers' A B B A order of two units mapped A onto A under the mirror.
+     - serious (layout)
+     - B is drawn as the mirror image of A, device for device and wire for wire: the router gives a net and its twin the same slot and mirrored columns, and cuts a track that crosses the axis at its column, nesting the crossing pieces above the rest so that each sees the mirror image of its twin's neighbours. The gain network sits on the axis in an order whose mirror exchanges A and B, with fa, fb, ga and gb centred on the axis and the gain-4 branch centred as a whole; the input followers M1 have four units each in the order A B B A B A A B, and M2 and M2s two units each in cross-coupled quads across the axis.
+     - The project's row ``cmrr_nominal_drawn`` (nominal extracted core at typ, at least 120 dB): 139.0 dB, where it was 100.5 dB (``signoff run signoff/turmic.toml --release`` on revision bdae008). The twin-net table of the layout note, made by layout/twins.py: the largest difference is now 2.2 fF (vfn). The locked CMRR rows over the mismatch run at the three corners: 90.03 dB at worst (slow, sample 25), which random mismatch sets.
      - covered

@@ -84,19 +84,6 @@ def twin(net):
     return TWIN_PORTS.get(net, net)
 
 
-def kind(device):
-    model, nets = device["model"], device["nets"]
-    if model == "cap_cmim":
-        return "cap"
-    if model in ("rppd", "rhigh"):
-        return "res"
-    if model == "npn13G2":
-        return "npn"
-    if model == "sg13_hv_nmos":
-        return "nmos" if nets[3] == "vss" else "isolated"
-    return "pmos" if nets[3] == "vdd" else "well"
-
-
 class Blocks:
     def __init__(self, layout, devices):
         self.layout = layout

@@ -61,24 +61,33 @@ def noise(corner, out):
 
 
 def cmrr(corner, out):
-    # the nominal netlist is exactly symmetric, so the curve comes from the mismatch
-    # samples that make sim draws at the same corner
+    # the nominal curve, which only the drawing's asymmetry sets, beside the worst and the
+    # median of the mismatch samples that make sim draws at the same corner
     parent = BUILD / "turmic.sim.cmrr" / "spec" / "cmrr"
-    samples = []
-    for folder in sorted(parent.glob(f"{corner}_sample_*")):
+
+    def curve_of(folder):
         freq, h_dm = response(folder, "cmrr_dm.raw")
         _, h_cm = response(folder, "cmrr_cm.raw")
         curve = 20 * np.log10(np.abs(h_dm) / np.abs(h_cm))
-        samples.append((np.interp(50.0, freq, curve), folder.name.rsplit("_", 1)[1], freq, curve))
+        return np.interp(50.0, freq, curve), freq, curve
+
+    samples = []
+    for folder in sorted(parent.glob(f"{corner}_sample_*")):
+        samples.append((*curve_of(folder), folder.name.rsplit("_", 1)[1]))
     if not samples:
         raise SystemExit(f"plots: no mismatch sample of cmrr at {corner} in {parent}; run make sim first")
+    nominal = parent / corner
+    if not nominal.is_dir():
+        raise SystemExit(f"plots: no nominal run of cmrr at {corner} in {parent}; run make sim first")
     samples.sort(key=lambda sample: sample[0])
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for at_50, number, freq, curve in (samples[0], samples[len(samples) // 2]):
+    at_50, freq, curve = curve_of(nominal)
+    axis.semilogx(freq, curve, label=f"nominal, {at_50:.1f} dB at 50 Hz")
+    for at_50, freq, curve, number in (samples[0], samples[len(samples) // 2]):
         axis.semilogx(freq, curve, label=f"sample {number}, {at_50:.1f} dB at 50 Hz")
     axis.set_ylabel("CMRR (dB)")
-    axis.legend()
-    finish(figure, axis, f"CMRR, worst and median of {len(samples)} samples, {corner}",
+    axis.legend(fontsize="small")
+    finish(figure, axis, f"CMRR, nominal and {len(samples)} mismatch samples, {corner}",
            out / "cmrr.png")
 
 

@@ -44,127 +44,127 @@ A figure that misses its limit is marked missed. A stretch row gates nothing. A 
 
 | Crossing | cfoa_stability (at least 45 deg) | rail_stability (at least 45 deg) | rld_ota_stability (at least 45 deg) | cfoa_margin (at least 50 deg) | Result | Run time |
 |---|---|---|---|---|---|---|
-| slow_hot | 54.995 | 59.734 | 78.964 | 54.995 | met | 608 s |
-| fast_cold | 54.556 | 52.017 | 79.498 | 54.556 | met | 84 s |
-| fast_hot_low | 53.242 | 50.128 | 81.385 | 53.242 | met | 607 s |
-| sf_cold_low | 54.851 | 56.99 | 78.879 | 54.851 | met | 88 s |
-| sf_cold_high | 54.762 | 56.95 | 78.816 | 54.762 | met | 81 s |
-| sf_hot_low | 53.679 | 55.696 | 80.118 | 53.679 | met | 625 s |
-| sf_hot_high | 53.596 | 55.665 | 80.073 | 53.596 | met | 503 s |
-| fs_cold_low | 56.066 | 57.453 | 78.629 | 56.066 | met | 102 s |
-| fs_cold_high | 55.984 | 57.415 | 78.567 | 55.984 | met | 59 s |
-| fs_hot_low | 54.867 | 55.729 | 79.878 | 54.867 | met | 469 s |
-| fs_hot_high | 54.772 | 55.697 | 79.832 | 54.772 | met | 488 s |
-| fast_wcs | 57.492 | 60.417 | 79.005 | 57.492 | met | 418 s |
-| slow_bcs | 51.436 | 51.451 | 79.675 | 51.436 | met | 67 s |
+| slow_hot | 57.572 | 63.461 | 78.863 | 57.572 | met | 479 s |
+| fast_cold | 57.85 | 56.117 | 79.489 | 57.85 | met | 74 s |
+| fast_hot_low | 56.622 | 55.397 | 81.245 | 56.622 | met | 532 s |
+| sf_cold_low | 57.699 | 60.792 | 78.85 | 57.699 | met | 80 s |
+| sf_cold_high | 57.621 | 60.779 | 78.79 | 57.621 | met | 63 s |
+| sf_hot_low | 56.604 | 59.498 | 80.015 | 56.604 | met | 542 s |
+| sf_hot_high | 56.523 | 59.479 | 79.975 | 56.523 | met | 575 s |
+| fs_cold_low | 58.819 | 61.311 | 78.596 | 58.819 | met | 64 s |
+| fs_cold_high | 58.747 | 61.295 | 78.537 | 58.747 | met | 67 s |
+| fs_hot_low | 57.7 | 60.733 | 79.763 | 57.7 | met | 577 s |
+| fs_hot_high | 57.616 | 60.715 | 79.724 | 57.616 | met | 585 s |
+| fast_wcs | 59.86 | 63.338 | 78.917 | 59.86 | met | 489 s |
+| slow_bcs | 54.946 | 56.77 | 79.689 | 54.946 | met | 82 s |
 
 ### stress (device ratings)
 
 | Crossing | q3_vce_faults (at most 1.4 V) | q3_eb_reverse (at most 1.0 V) | hv_gate_voltage (at most 3.3 V) | hv_drain_voltage (at most 3.3 V) | fault_recovery (at most 10 mV) | Result | Run time |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 1.1581 | 0.66404 | 2.6298 at temp=0 | 2.7804 at temp=0 | 0.34517 | met | 174 s |
-| fast_cold | 1.1933 | 0.61542 | 3.0938 at temp=70 | 3.1519 at temp=70 | 0.25299 | met | 185 s |
-| fast_hot_low | 1.0334 | 0.56347 | 2.5764 at temp=0 | 2.7028 at temp=0 | 0.28865 | met | 180 s |
-| sf_cold_low | 1.2564 | 0.65611 | 2.6046 at temp=0 | 2.733 at temp=0 | 0.31479 | met | 173 s |
-| sf_cold_high | 1.2962 | 0.65955 | 3.0576 at temp=70 | 3.1779 at temp=70 | 0.2718 | met | 177 s |
-| sf_hot_low | 1.1088 | 0.59865 | 2.6046 at temp=0 | 2.733 at temp=0 | 0.31983 | met | 170 s |
-| sf_hot_high | 0.93636 | 0.60459 | 3.0576 at temp=70 | 3.1779 at temp=70 | 0.28631 | met | 181 s |
-| fs_cold_low | 1.3013 | 0.67852 | 2.6089 at temp=0 | 2.7597 at temp=0 | 0.33308 | met | 174 s |
-| fs_cold_high | 1.3723 | 0.68085 | 3.0768 at temp=70 | 3.1998 at temp=70 | 0.26246 | met | 188 s |
-| fs_hot_low | 1.1269 | 0.62821 | 2.6089 at temp=0 | 2.7597 at temp=0 | 0.31616 | met | 175 s |
-| fs_hot_high | 1.0246 | 0.63511 | 3.0768 at temp=70 | 3.1998 at temp=70 | 0.26946 | met | 199 s |
-| fast_wcs | 0.96912 | 0.58468 | 3.0949 at temp=70 | 3.1255 at temp=70 | 0.30536 | met | 197 s |
-| slow_bcs | 1.2846 | 0.70505 | 2.6525 at temp=0 | 2.7813 at temp=0 | 0.39227 | met | 195 s |
+| slow_hot | 1.1473 | 0.75334 | 2.6439 at temp=0 | 2.9758 at temp=0 | 0.34419 | met | 227 s |
+| fast_cold | 1.131 | 0.72634 | 3.0939 at temp=70 | 3.1444 at temp=70 | 0.22397 | met | 258 s |
+| fast_hot_low | 1.0212 | 0.63747 | 2.6023 at temp=0 | 2.7974 at temp=0 | 0.29065 | met | 251 s |
+| sf_cold_low | 1.2429 | 0.75016 | 2.6233 at temp=0 | 2.8307 at temp=0 | 0.31357 | met | 252 s |
+| sf_cold_high | 1.2603 | 0.75614 | 3.0576 at temp=70 | 3.1374 at temp=0 | 0.2568 | met | 243 s |
+| sf_hot_low | 1.0829 | 0.66857 | 2.6233 at temp=0 | 2.8307 at temp=0 | 0.32484 | met | 225 s |
+| sf_hot_high | 0.92379 | 0.6778 | 3.0576 at temp=70 | 3.1374 at temp=0 | 0.27234 | met | 218 s |
+| fs_cold_low | 1.2513 | 0.80531 | 2.6294 at temp=0 | 2.7924 at temp=0 | 0.31594 | met | 230 s |
+| fs_cold_high | 1.3709 | 0.81037 | 3.0769 at temp=70 | 3.1688 at temp=0 | 0.24746 | met | 262 s |
+| fs_hot_low | 1.1099 | 0.72565 | 2.6294 at temp=0 | 2.7924 at temp=0 | 0.30518 | met | 226 s |
+| fs_hot_high | 0.96021 | 0.73486 | 3.0769 at temp=70 | 3.1688 at temp=0 | 0.25547 | met | 232 s |
+| fast_wcs | 0.96541 | 0.66185 | 3.095 at temp=70 | 3.0976 at temp=70 | 0.28738 | met | 234 s |
+| slow_bcs | 1.2543 | 0.82488 | 2.6749 at temp=0 | 2.9703 at temp=0 | 0.37819 | met | 240 s |
 
 ### rails (rails and output pair)
 
 | Crossing | rail_tracking_p (at least 0.99) | rail_tracking_n (at least 0.99) | q3_vce_sweep (at most 1.4 V) | output_pair_current_low (at least 0.25 uA) | output_pair_current_high (at most 1.0 uA) | Result | Run time |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 0.99993 | 0.99786 | 0.71914 | 0.35493 | 0.35493 | met | 34 s |
-| fast_cold | 0.99983 | 0.9975 | 0.88139 | 0.36713 | 0.36713 | met | 39 s |
-| fast_hot_low | 0.9999 | 0.99648 | 0.69203 | 0.37486 | 0.37486 | met | 24 s |
-| sf_cold_low | 0.99994 | 0.99802 | 0.79579 | 0.35608 | 0.35608 | met | 27 s |
-| sf_cold_high | 0.99985 | 0.99802 | 0.85414 | 0.35679 | 0.35679 | met | 27 s |
-| sf_hot_low | 0.99991 | 0.99762 | 0.71058 | 0.36371 | 0.36371 | met | 26 s |
-| sf_hot_high | 0.99969 | 0.99762 | 0.85664 | 0.36432 | 0.36432 | met | 33 s |
-| fs_cold_low | 0.99995 | 0.99774 | 0.80166 | 0.35561 | 0.35561 | met | 21 s |
-| fs_cold_high | 0.9999 | 0.99774 | 0.78958 | 0.3563 | 0.3563 | met | 26 s |
-| fs_hot_low | 0.99993 | 0.99705 | 0.71508 | 0.36298 | 0.36298 | met | 27 s |
-| fs_hot_high | 0.99982 | 0.99705 | 0.80616 | 0.36365 | 0.36365 | met | 26 s |
-| fast_wcs | 0.9996 | 0.9968 | 0.88956 | 0.35677 | 0.35677 | met | 28 s |
-| slow_bcs | 0.99995 | 0.99811 | 0.79473 | 0.36397 | 0.36397 | met | 30 s |
+| slow_hot | 0.9999 | 0.99786 | 0.71914 | 0.35493 | 0.35493 | met | 40 s |
+| fast_cold | 0.99983 | 0.9975 | 0.88139 | 0.36713 | 0.36713 | met | 35 s |
+| fast_hot_low | 0.99991 | 0.99649 | 0.69203 | 0.37486 | 0.37486 | met | 30 s |
+| sf_cold_low | 0.99994 | 0.99802 | 0.79579 | 0.35608 | 0.35608 | met | 34 s |
+| sf_cold_high | 0.99985 | 0.99802 | 0.85414 | 0.35679 | 0.35679 | met | 38 s |
+| sf_hot_low | 0.99991 | 0.99762 | 0.71058 | 0.36371 | 0.36371 | met | 31 s |
+| sf_hot_high | 0.99969 | 0.99762 | 0.85664 | 0.36432 | 0.36432 | met | 49 s |
+| fs_cold_low | 0.99995 | 0.99774 | 0.80166 | 0.35561 | 0.35561 | met | 34 s |
+| fs_cold_high | 0.9999 | 0.99774 | 0.78958 | 0.3563 | 0.3563 | met | 36 s |
+| fs_hot_low | 0.99993 | 0.99705 | 0.71508 | 0.36298 | 0.36298 | met | 26 s |
+| fs_hot_high | 0.99982 | 0.99705 | 0.80616 | 0.36365 | 0.36365 | met | 59 s |
+| fast_wcs | 0.9996 | 0.9968 | 0.88956 | 0.35677 | 0.35677 | met | 39 s |
+| slow_bcs | 0.99995 | 0.99811 | 0.79473 | 0.36397 | 0.36397 | met | 41 s |
 
 ### startup (bias)
 
 | Crossing | startup (at most 1000 us) | q3_vce_startup (at most 1.4 V) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 340.48 | 1.1372 | met | 31 s |
-| fast_cold | 191.83 | 0.99968 | met | 31 s |
-| fast_hot_low | 257.97 | 0.93559 | met | 31 s |
-| sf_cold_low | 280.53 | 1.1829 | met | 32 s |
-| sf_cold_high | 270.67 | 1.0016 | met | 30 s |
-| sf_hot_low | 234.33 | 1.0345 | met | 29 s |
-| sf_hot_high | 230.37 | 0.91536 | met | 29 s |
-| fs_cold_low | 289.35 | 1.3183 | met | 31 s |
-| fs_cold_high | 272.75 | 1.0105 | met | 30 s |
-| fs_hot_low | 236.29 | 1.0886 | met | 31 s |
-| fs_hot_high | 230.31 | 0.94105 | met | 30 s |
-| fast_wcs | 313.36 | 0.91537 | met | 30 s |
-| slow_bcs | 275.96 | 1.2931 | met | 31 s |
+| slow_hot | 334.96 | 1.1345 | met | 44 s |
+| fast_cold | 191.94 | 0.96548 | met | 42 s |
+| fast_hot_low | 257.4 | 0.92777 | met | 39 s |
+| sf_cold_low | 276.99 | 1.161 | met | 42 s |
+| sf_cold_high | 270.31 | 0.9667 | met | 45 s |
+| sf_hot_low | 233.45 | 1.0283 | met | 41 s |
+| sf_hot_high | 230.37 | 0.89977 | met | 40 s |
+| fs_cold_low | 282.77 | 1.2764 | met | 48 s |
+| fs_cold_high | 272.1 | 1.0066 | met | 41 s |
+| fs_hot_low | 234.31 | 1.089 | met | 45 s |
+| fs_hot_high | 230.18 | 0.91303 | met | 40 s |
+| fast_wcs | 313.51 | 0.89757 | met | 38 s |
+| slow_bcs | 264.17 | 1.248 | met | 41 s |
 
 ### rld (right-leg loop)
 
 | Crossing | rld_phase_margin (at least 50 deg) | rld_crossover (1300 to 3200 Hz) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 73.459 | 1591.6 | met | 14 s |
-| fast_cold | 65.689 | 2660.4 | met | 16 s |
-| fast_hot_low | 61.48 | 3058.2 | met | 13 s |
-| sf_cold_low | 72.102 | 1851.9 | met | 15 s |
-| sf_cold_high | 72.116 | 1852.1 | met | 15 s |
-| sf_hot_low | 68.76 | 2147.4 | met | 15 s |
-| sf_hot_high | 68.776 | 2147.6 | met | 15 s |
-| fs_cold_low | 72.118 | 1852 | met | 16 s |
-| fs_cold_high | 72.131 | 1852.3 | met | 15 s |
-| fs_hot_low | 68.79 | 2147.9 | met | 15 s |
-| fs_hot_high | 68.807 | 2148.2 | met | 15 s |
-| fast_wcs | 73.573 | 1591.9 | met | 16 s |
-| slow_bcs | 65.54 | 2659.9 | met | 18 s |
+| slow_hot | 73.441 | 1591.5 | met | 20 s |
+| fast_cold | 65.638 | 2660.6 | met | 19 s |
+| fast_hot_low | 61.434 | 3058 | met | 18 s |
+| sf_cold_low | 72.068 | 1851.9 | met | 27 s |
+| sf_cold_high | 72.081 | 1852.1 | met | 20 s |
+| sf_hot_low | 68.738 | 2147.2 | met | 21 s |
+| sf_hot_high | 68.754 | 2147.4 | met | 21 s |
+| fs_cold_low | 72.078 | 1852 | met | 20 s |
+| fs_cold_high | 72.091 | 1852.3 | met | 18 s |
+| fs_hot_low | 68.753 | 2147.7 | met | 18 s |
+| fs_hot_high | 68.77 | 2148 | met | 20 s |
+| fast_wcs | 73.533 | 1591.8 | met | 18 s |
+| slow_bcs | 65.511 | 2660 | met | 20 s |
 
 ### stress_dc (device ratings at rest)
 
 | Crossing | hv_gate_voltage_dc (at most 3.3 V) | hv_drain_voltage_dc (at most 3.3 V) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 1.6909 at temp=0 | 2.2396 at temp=70 | met | 28 s |
-| fast_cold | 2.2602 at temp=70 | 2.9192 at temp=70 | met | 30 s |
-| fast_hot_low | 1.6617 at temp=70 | 2.3199 at temp=70 | met | 22 s |
-| sf_cold_low | 1.7233 at temp=70 | 2.2688 at temp=70 | met | 26 s |
-| sf_cold_high | 2.3216 at temp=70 | 2.8683 at temp=70 | met | 27 s |
-| sf_hot_low | 1.7233 at temp=70 | 2.2688 at temp=70 | met | 27 s |
-| sf_hot_high | 2.3216 at temp=70 | 2.8683 at temp=70 | met | 28 s |
-| fs_cold_low | 1.6435 at temp=0 | 2.295 at temp=70 | met | 26 s |
-| fs_cold_high | 2.198 at temp=70 | 2.8945 at temp=70 | met | 28 s |
-| fs_hot_low | 1.6435 at temp=0 | 2.295 at temp=70 | met | 29 s |
-| fs_hot_high | 2.198 at temp=70 | 2.8945 at temp=70 | met | 31 s |
-| fast_wcs | 2.2696 at temp=0 | 2.8818 at temp=70 | met | 27 s |
-| slow_bcs | 1.7496 at temp=70 | 2.2625 at temp=70 | met | 27 s |
+| slow_hot | 1.6909 at temp=0 | 2.2396 at temp=70 | met | 33 s |
+| fast_cold | 2.2602 at temp=70 | 2.9192 at temp=70 | met | 34 s |
+| fast_hot_low | 1.6617 at temp=70 | 2.3199 at temp=70 | met | 29 s |
+| sf_cold_low | 1.7233 at temp=70 | 2.2688 at temp=70 | met | 29 s |
+| sf_cold_high | 2.3216 at temp=70 | 2.8683 at temp=70 | met | 30 s |
+| sf_hot_low | 1.7233 at temp=70 | 2.2688 at temp=70 | met | 28 s |
+| sf_hot_high | 2.3216 at temp=70 | 2.8683 at temp=70 | met | 29 s |
+| fs_cold_low | 1.6435 at temp=0 | 2.295 at temp=70 | met | 35 s |
+| fs_cold_high | 2.198 at temp=70 | 2.8945 at temp=70 | met | 30 s |
+| fs_hot_low | 1.6435 at temp=0 | 2.295 at temp=70 | met | 32 s |
+| fs_hot_high | 2.198 at temp=70 | 2.8945 at temp=70 | met | 33 s |
+| fast_wcs | 2.2696 at temp=0 | 2.8818 at temp=70 | met | 32 s |
+| slow_bcs | 1.7496 at temp=70 | 2.2625 at temp=70 | met | 32 s |
 
 ### noise (core)
 
 | Crossing | noise (at most 8 uVrms) | Result | Run time |
 |---|---|---|---|
-| slow_hot | 5.2805 | met | 14 s |
-| fast_cold | 4.2556 | met | 14 s |
-| fast_hot_low | 5.0788 | met | 13 s |
-| sf_cold_low | 4.0269 | met | 13 s |
-| sf_cold_high | 4.0245 | met | 13 s |
-| sf_hot_low | 5.2033 | met | 12 s |
-| sf_hot_high | 5.1991 | met | 13 s |
-| fs_cold_low | 4.1784 | met | 13 s |
-| fs_cold_high | 4.1772 | met | 14 s |
-| fs_hot_low | 5.0296 | met | 15 s |
-| fs_hot_high | 5.0259 | met | 13 s |
-| fast_wcs | 4.7983 | met | 13 s |
-| slow_bcs | 4.4361 | met | 13 s |
+| slow_hot | 5.2805 | met | 16 s |
+| fast_cold | 4.2556 | met | 16 s |
+| fast_hot_low | 5.0788 | met | 15 s |
+| sf_cold_low | 4.0269 | met | 15 s |
+| sf_cold_high | 4.0245 | met | 15 s |
+| sf_hot_low | 5.2032 | met | 14 s |
+| sf_hot_high | 5.1991 | met | 15 s |
+| fs_cold_low | 4.1784 | met | 16 s |
+| fs_cold_high | 4.1772 | met | 16 s |
+| fs_hot_low | 5.0295 | met | 18 s |
+| fs_hot_high | 5.0259 | met | 17 s |
+| fast_wcs | 4.7983 | met | 16 s |
+| slow_bcs | 4.4361 | met | 16 s |
 
 ## Misses and failures
 
@@ -172,4 +172,4 @@ Every binding row was met at every crossing.
 
 ## Run
 
-The 91 runs took 44 min 52 s of wall time, 3 at a time with one ngspice thread each. Every run's deck and log stay in build/crossings/CROSSING/BENCH.
+The 91 runs took 51 min 14 s of wall time, 3 at a time with one ngspice thread each. Every run's deck and log stay in build/crossings/CROSSING/BENCH.

@@ -32,3 +32,6 @@ The DC stress bench takes two operating points of the whole channel with DC sour
 
 ## Seventh occurrence
 The crossings of revision 940a2a5 lost the rails bench at sf_cold_low and fs_cold_low (3.0 V, 0 C): its DC sweep of both inputs from 0 V to vdd in 10 mV steps stopped at 2.41 V, where the input clamps take over, with gmin stepping, source stepping and the transient fallback all failing on the bias block's replica npn13G2. The bench fails the same way at sf_cold_low on revision 35b960b, before the gain drive's change. KLU did not help, and a sweep downward from vdd failed at its first point. With 5 mV steps the sweep passes the knee at both crossings, and the nodes move smoothly through it (vfp of amplifier a levels off at 2.98 V and the inverting input at 2.37 V), so the bench now steps 5 mV.
+
+## Eighth occurrence
+The first sign-off run of the redrawn core (revision 39dea98, `signoff run signoff/turmic.toml --release`) failed two rows at fast. Three of the 30 CMRR mismatch samples (17, 23 and 29) fell back to the transient operating point after gmin and source stepping failed, and gave 58.7, 53.1 and 49.5 dB, while every sample that converged gave 90.0 dB or more at every corner. The whole-channel transient bench lost its starting point at fast: gmin stepping, source stepping and the transient fallback all failed, so the main-function row had no value there. The mismatch draws are new on the redrawn netlist, whose devices are numbered anew, so these are other samples than before. Rerun by hand from the run's decks with `.options klu`, the three samples converged by gmin stepping and gave 111.8, 97.6 and 97.9 dB; a sample that had converged without it (fast, 12) moved from 97.94 to 98.04 dB; and the channel bench converged directly at fast with a gain error of -0.031 %. The CMRR bench now uses KLU and turns the transient fallback off (`optran 1 1 1 0 10u 0`), so a sample whose point Newton, gmin and source stepping cannot find fails the run instead of giving a figure. The channel bench uses KLU.
