@@ -17,13 +17,13 @@ Amplifier A is placed and routed left of the core's axis, and amplifier B is its
 | 6 | isolated NMOS, Q3 with its clamps, and the six precharge MIMs | |
 | 7 | the remaining small devices | |
 
-The core is 939.0 x 391.3 um, 0.367 mm2, against 1834.8 x 826.5 um (1.52 mm2) before. The MIMs fill the two bottom rows and the device rows stand over the resistors, so a MIM is not beside the devices of its node; the columns join each MIM to its node over at most the height of the core. The old drawing's empty band between the devices and the MIMs, which held only long vertical wires, is gone.
+The core is 939.0 x 391.3 um, 0.367 mm2, against 1834.8 x 826.5 um (1.52 mm2) before. The large MIMs fill the two bottom rows, and the device rows stand above the resistors, so a MIM is not beside the devices of its node; the columns join each MIM to its node over at most the height of the core. The old drawing's empty band between the devices and the MIMs, which held only long vertical wires, is gone.
 
 ## Routing
 
 Each device terminal is brought up on Metal2, in a stub of its own, to its net's Metal3 track in the channel above its row. A net with pins in more than one row has a Metal4 column near its pins that joins its tracks through a Via3 on each; the column stands where the tracks of all its rows together grow the least. Nothing crosses on one layer, so no router is needed. Tracks of nets that do not overlap share a slot.
 
-The router is given the twin mapping of the core (a net of A and its image in B; a unit of the gain network's strings and its image) and keeps the wiring mirrored: a net and its twin share a slot, and their columns stand at mirrored places; a net of the core's own (vdd, vss, the gain drive's nets) that has pins on both sides gets a mirrored pair of columns. Only the nets that cross the axis (the input followers' nets, the three strings of each gain leg and vna and vnb) cannot be mirrored, since a track and its image would lie on each other. Each of their tracks is cut at its net's column, so that the outer piece is mirrored like any other, and the inner pieces go above every other track within their reach: A's nets upwards and B's in the reverse order above them, with an empty slot below. Each crossing piece then sees the mirror image of its twin's neighbours. The stubs that reach the crossing pieces differ in length between the twins, and the gain drive on the axis is not mirrored.
+The router is given the twin mapping of the core (a net of A and its image in B; a unit of the gain network's strings and its image) and keeps the wiring mirrored: a net and its twin share a slot, and their columns stand at mirrored places; a net of the core's own (vdd, vss, the gain drive's nets) that has pins on both sides gets a mirrored pair of columns. Only the nets that cross the axis (the input followers' nets, one net of each string of the gain network, vna and vnb, and the two taps of the gain-4 branch) cannot be mirrored, since a track and its image would lie on each other. Each of their tracks is cut at its net's column, so that the outer piece is mirrored like any other, and the inner pieces go above every other track within their reach: A's nets upwards and B's in the reverse order above them, with an empty slot below. Each crossing piece then sees the mirror image of its twin's neighbours. The stubs that reach the crossing pieces differ in length between the twins, and the gain drive on the axis is not mirrored.
 
 Ports are Metal3 pins at the outer end of their net's lowest track. Every other net is labelled there with Metal3 text (xa_vfp and so on), so the extracted netlist keeps the schematic's names of all nets.
 
