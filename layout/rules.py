@@ -233,7 +233,8 @@ def floating(layout, cell, numbers, path):
 # report
 
 def main():
-    parser = argparse.ArgumentParser(description="Latch-up tie reach and wide-metal spacing on a GDS.")
+    parser = argparse.ArgumentParser(description="Latch-up tie reach and wide-metal spacing on a GDS, "
+                                     "and the floating nets of its extracted netlist.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, by default the only top cell")
     parser.add_argument("--netlist", help="extracted netlist of the cell, whose floating nets "
