@@ -21,7 +21,7 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision bdae008, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 35 rows met. Later revisions change only documents, the record and the pending list, and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The core was redrawn on revision 39dea98 (compact, and amplifier B the mirror image of A, wire for wire). The extraction numbers its devices anew, and the large devices are drawn as more units, so the fixed seeds fall on new mismatch draws: the worst CMRR sample is now sample 25 at slow (90.03 dB) where it was sample 12 at fast (90.0 dB), and the offset's 3 sigma at fast moved from -4.71 to -5.20 mV. The nominal extracted CMRR at typ, which only the drawing's asymmetry sets, rose from 100.5 dB to 139.0 dB.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision bdae008, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 35 rows met. Later revisions change no cell, bench or drawing (documents, the record, the plots, and the scripts and tests that report on the drawing), and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The core was redrawn on revision 39dea98 (compact, and amplifier B the mirror image of A, wire for wire). The extraction numbers its devices anew, and the large devices are drawn as more units, so the fixed seeds fall on new mismatch draws: the worst CMRR sample is now sample 25 at slow (90.03 dB) where it was sample 12 at fast (90.0 dB), and the offset's 3 sigma at fast moved from -4.71 to -5.20 mV. The nominal extracted CMRR at typ, which only the drawing's asymmetry sets, rose from 100.5 dB to 139.0 dB.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. `signoff run signoff/turmic.toml --release` on revision bdae008 ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` on revision 39dea98 ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` (bdae008 changes only the CMRR and channel benches, which the core's configuration does not run). The first release run of the redrawn core, on 39dea98, ended SIGNOFF FAIL: three CMRR mismatch samples at fast and the whole-channel bench at fast lost their operating points, and the fallback gave 49.5 to 58.7 dB (design note on the operating point, eighth occurrence). Both benches now use KLU, the CMRR bench with the transient fallback turned off, and every operating point of the release run on bdae008 converged without the fallback.
+`signoff run --release` applies the release bars, under which nothing may be open. `signoff run signoff/turmic.toml --release` on revision bdae008 ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` on revision 39dea98 ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` (bdae008 changes only the CMRR and channel benches, which the core's configuration does not run). The first release run of the redrawn core, on 39dea98, ended SIGNOFF FAIL: three CMRR mismatch samples at fast and the whole-channel bench at fast lost their operating points, and the fallback gave 49.5 to 58.7 dB (design note on the operating point, eighth occurrence). Both benches now use KLU, the CMRR bench with the transient fallback turned off, and every operating point of the release run on bdae008 converged without the fallback. Without the release bars, `.ci/run` on a clean clone of revision e1f2edd beside a copy of shared, with an empty HOME, ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 35 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing (all 90 floating nets in resistor bodies) and 183 tests passing, in 22 minutes on 8 cores.
 
 ## Use
 
