@@ -176,12 +176,13 @@ def place(layout, devices):
         axis_placed, axis_width = lay_out(axis, 0.0)
         row += [(block, False, snap(x - axis_width / 2)) for block, x in axis_placed]
         edge = axis_width / 2 + (common.DEVICE_GAP / 2 if axis else 0.0)
-        gap = gap_of(left) if left else 0.0
         if left:
-            # from the axis out: the left side mirrored, the right side as drawn
+            # from the axis out: the left side mirrored, the right side (the twins, of the
+            # same sizes) as drawn
+            gap = gap_of(left)
             placed, width = lay_out(left, 0.0, gap)
             start = edge + (gap / 2 if not axis else 0.0)
-            for (block, x), (twin_block, _) in zip(placed, lay_out(right, 0.0, gap)[0]):
+            for (block, x), twin_block in zip(placed, right):
                 row.append((block, True, snap(-start - x - block.width)))
                 row.append((twin_block, False, snap(start + x)))
             edge = start + width
