@@ -76,7 +76,7 @@ Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. `signoff run signoff/turmic.toml --release` on revision bdae008 ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` on revision 39dea98 ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` (bdae008 changes only the CMRR and channel benches, which the core's configuration does not run). The first release run of the redrawn core, on 39dea98, ended SIGNOFF FAIL: three CMRR mismatch samples at fast and the whole-channel bench at fast lost their operating points, and the fallback gave 49.5 to 58.7 dB (design note on the operating point, eighth occurrence). Both benches now use KLU, the CMRR bench with the transient fallback turned off, and every operating point of the release run on bdae008 converged without the fallback. Without the release bars, `.ci/run` on a clean clone of revision e1f2edd beside a copy of shared, with an empty HOME, ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 35 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing (all 90 floating nets in resistor bodies) and 183 tests passing, in 22 minutes on 8 cores.
+`signoff run --release` applies the release bars, under which nothing may be open. `signoff run signoff/turmic.toml --release` on revision bdae008 ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` on revision 39dea98 ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` (bdae008 changes only the CMRR and channel benches, which the core's configuration does not run). The first release run of the redrawn core, on 39dea98, ended SIGNOFF FAIL: three CMRR mismatch samples at fast and the whole-channel bench at fast lost their operating points, and the fallback gave 49.5 to 58.7 dB (design note on the operating point, eighth occurrence). Both benches now use KLU, the CMRR bench with the transient fallback turned off, and every operating point of the release run on bdae008 converged without the fallback. Without the release bars, `.ci/run` on a clean clone of revision fb8971d beside a copy of shared, with an empty HOME, ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 35 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing (all 90 floating nets in resistor bodies) and 183 tests passing, in 22 minutes on 8 cores.
 
 ## Use
 
