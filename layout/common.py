@@ -34,6 +34,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25), "via3": (49, 0), "m4": (50, 0),
+    "m4pin": (50, 2),
     "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
@@ -113,6 +114,7 @@ class Block:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.pins = []
+        self.resistor = False
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
@@ -237,6 +239,7 @@ def resistor_block(layout, name, device):
     width = number(device["params"]["w"])
     length = number(device["params"]["l"])
     block = Block(layout, name)
+    block.resistor = True
     block.place(pcell(layout, device["model"], w=width, l=length, b="0"))
     block.pin(top, width / 2, length + 0.28)
     block.box("m1", width / 2, -0.43, width + 1.1, -0.13)
@@ -310,6 +313,7 @@ def resistor_stack(layout, name, lines):
     it to the channel above the stack.
     """
     block = Block(layout, name)
+    block.resistor = True
     taken = []
     y = 0.0
     for line in lines:
@@ -332,6 +336,132 @@ def resistor_stack(layout, name, lines):
             taken.append(px + shift)
         y = snap(y + height + RES_GAP)
     return block
+
+
+# placement
+
+class Blocks:
+    """Device blocks for the tokens of a placement table.
+
+    "name/k" is one of k parallel units, "~name" a dummy with every terminal on vss, and
+    a list of lists a stack of resistors lying down, one list a line."""
+
+    def __init__(self, layout, devices):
+        self.layout = layout
+        self.devices = devices
+        self.units = {}
+        self.dummies = 0
+        self.named = set()
+
+    def cell_name(self, name):
+        return name.replace(".", "_")
+
+    def expand(self, token):
+        if isinstance(token, list):
+            return [self.stack(token)]
+        name = token.lstrip("~")
+        name, _, count = name.partition("/")
+        device = self.devices[name]
+        self.named.add(name)
+        if token.startswith("~"):
+            self.dummies += 1
+            return [device_block(self.layout, f"dummy{self.dummies}", dummy(device)).finish()]
+        units = int(count or 1)
+        if device["model"] == "cap_cmim":
+            units = capacitor_units(device)
+        placed = self.units.setdefault(name, [])
+        blocks = []
+        for _ in range(units if not count else 1):
+            placed.append(units)
+            cell = self.cell_name(f"{name}_{len(placed)}")
+            blocks.append(device_block(self.layout, cell, device, units).finish())
+        return blocks
+
+    def stack(self, lines):
+        prefix = self.cell_name(lines[0][0].lstrip("~").partition(".")[0])
+        lines = [[self.line_part(name) for name in line] for line in lines]
+        return resistor_stack(self.layout, f"{prefix}_resistors", lines).finish()
+
+    def line_part(self, token):
+        name = token.lstrip("~")
+        self.named.add(name)
+        if token.startswith("~"):
+            self.dummies += 1
+            return f"dummy{self.dummies}", dummy(self.devices[name])
+        return self.cell_name(name), self.devices[name]
+
+    def check(self):
+        for name, placed in self.units.items():
+            if len(placed) != placed[0]:
+                raise SystemExit(f"{name}: {len(placed)} of {placed[0]} units placed")
+        missing = sorted(set(self.devices) - self.named)
+        if missing:
+            raise SystemExit(f"devices without a place: {', '.join(missing)}")
+
+
+def twin_token(token, twin):
+    if isinstance(token, list):
+        return [[twin_token(name, twin) for name in line] for line in token]
+    return ("~" if token.startswith("~") else "") + twin(token.lstrip("~"))
+
+
+def lay_out(blocks, start, gap=DEVICE_GAP):
+    """Blocks side by side from start, each with its left edge; and the width they take."""
+    placed, x = [], start
+    for block in blocks:
+        placed.append((block, x))
+        x = snap(x + block.width + gap)
+    return placed, snap(x - gap - start) if blocks else 0.0
+
+
+def gap_of(blocks):
+    return RES_GAP if all(block.resistor for block in blocks) else DEVICE_GAP
+
+
+def place(layout, devices, table, twin=lambda net: net, side=lambda token: token,
+          middle_gap=DEVICE_GAP):
+    """Rows of (block, mirrored, x), symmetric about x = 0, from a placement table.
+
+    Each row of the table may hold: "axis", devices centred on the axis and not mirrored;
+    "centre", devices from the axis out on the left, whose twins take the mirrored places
+    on the right (a device that is its own twin gets a unit on each side); and "a",
+    devices of the left half from the outer edge in, whose twins are the mirror images on
+    the right. side maps an "a" token to its device name."""
+    blocks = Blocks(layout, devices)
+    rows = []
+    for spec in table:
+        side_a = [block for token in spec.get("a", []) for block in blocks.expand(side(token))]
+        side_b = [block for token in spec.get("a", [])
+                  for block in blocks.expand(twin_token(side(token), twin))]
+        centre = spec.get("centre", [])
+        left = [block for token in centre for block in blocks.expand(token)]
+        right = [block for token in centre for block in blocks.expand(twin_token(token, twin))]
+        axis = [block for token in spec.get("axis", []) for block in blocks.expand(token)]
+
+        row = []
+        axis_placed, axis_width = lay_out(axis, 0.0, gap_of(axis) if axis else DEVICE_GAP)
+        row += [(block, False, snap(x - axis_width / 2)) for block, x in axis_placed]
+        edge = axis_width / 2 + (DEVICE_GAP / 2 if axis else 0.0)
+        if left:
+            # from the axis out: the left side mirrored, the right side (the twins, of the
+            # same sizes) as drawn
+            gap = gap_of(left)
+            placed, width = lay_out(left, 0.0, gap)
+            start = edge + (gap / 2 if not axis else 0.0)
+            for (block, x), twin_block in zip(placed, right):
+                row.append((block, True, snap(-start - x - block.width)))
+                row.append((twin_block, False, snap(start + x)))
+            edge = start + width
+        placed, width = lay_out(side_a, 0.0)
+        start = snap(edge + middle_gap)
+        for (block, x), twin_block in zip(placed, side_b):
+            # the left half's devices run from the outer edge in, and the right half's are
+            # their mirror images
+            row.append((block, False, snap(-start - width + x)))
+            row.append((twin_block, True, snap(start + width - x - block.width)))
+        rows.append(row)
+    blocks.check()
+    return rows
 
 
 # routing
@@ -494,10 +624,14 @@ class Router:
             else:
                 self.columns[net] = places
         self.rows_of = rows_of
+        self.taken = taken
 
     # tracks
 
-    def route(self, ports, labels):
+    def route(self, ports, labels, exits=None):
+        """Stubs, tracks and columns for every net; ports named at their tracks, or, for a
+        port in exits ({net: "top" or "bottom"}), on an M4 column out to that edge."""
+        exits = exits or {}
         self.place_columns()
         spans_by_row = []
         for index, pins in enumerate(self.pins):
@@ -571,6 +705,20 @@ class Router:
                 for track in ys:
                     self.via(x, track, "m3", "via3", "m4")
 
+        self.height = y
+        self.exits = {}
+        for net in sorted(exits):
+            if net not in self.exits:
+                self.exit(net, exits[net], exits)
+        for net, (x, y1, y2, edge) in self.exits.items():
+            # from the track's via to the edge, and no further
+            far = y1 - PAD / 2 if edge == "top" else y1 + PAD / 2
+            self.box("m4", x - STUB / 2, far, x + STUB / 2, y2)
+            self.via(x, y1, "m3", "via3", "m4")
+            pin = (y2, y2 + PAD) if edge == "bottom" else (y2 - PAD, y2)
+            self.box("m4pin", x - STUB / 2, pin[0], x + STUB / 2, pin[1])
+            self.text("m4pin", net, x, sum(pin) / 2)
+
         # names: ports as M3 pins, every other net as M3 text, at the outer end of the
         # net's lowest track, so that the extracted netlist keeps the schematic's names
         named = {name for _, name, _ in self.tracks}
@@ -578,6 +726,8 @@ class Router:
             key = min(key for key in self.tracks if key[1] == net)
             track, (low, high) = self.tracks[key]
             x = high if low + high > 0 else low
+            if net in self.exits:
+                continue
             if net in ports:
                 self.box("m3pin", x - PAD / 2, track - TRACK / 2, x + PAD / 2, track + TRACK / 2)
                 self.text("m3pin", net, x, track)
@@ -586,6 +736,52 @@ class Router:
         missing = sorted(set(ports) - named)
         if missing:
             raise SystemExit(f"ports without a track: {', '.join(missing)}")
+
+    def _clear(self, x, rows, channels):
+        """No column, exit or M4 of a block within reach of x over these rows and channels."""
+        low, high = channels
+        for other_x, (other_low, other_high) in self.taken:
+            if other_low <= high and low <= other_high and abs(other_x - x) < PITCH:
+                return False
+        for index in rows:
+            for left, right in self.obstacles[index]:
+                if left - PITCH / 2 - 0.21 < x < right + PITCH / 2 + 0.21:
+                    return False
+        return True
+
+    def exit(self, net, edge, exits):
+        """An M4 column from a track of net to the block's top or bottom edge, nearest that
+        edge; a net whose twin also exits gets the mirrored column at the same time."""
+        other = self.twin(net)
+        paired = other != net and other in exits
+        count = len(self.rows)
+        keys = sorted((key for key in self.tracks if key[1] == net), reverse=edge == "top")
+        for key in keys:
+            index = key[0]
+            track, (low, high) = self.tracks[key]
+            if edge == "bottom":
+                rows, channels, end = range(0, index + 1), (-1, index), 0.0
+            else:
+                rows, channels, end = range(index + 1, count), (index, count), self.height
+            twin_track = self.tracks.get((index, other, key[2])) if paired else None
+            if paired and (twin_track is None or abs(twin_track[0] - track) > 1e-6):
+                continue
+            middle = snap((low + high) / 2)
+            steps = int((high - low) / (PITCH / 2)) + 1
+            for step in range(steps + 1):
+                x = snap(middle + (step + 1) // 2 * PITCH / 2 * (1 if step % 2 else -1))
+                if not low <= x <= high:
+                    continue
+                places = [x, -x] if paired else [x]
+                if paired and abs(x) < PITCH:
+                    continue
+                if all(self._clear(place, rows, channels) for place in places):
+                    self.taken += [(place, channels) for place in places]
+                    self.exits[net] = (x, track, end, edge)
+                    if paired:
+                        self.exits[other] = (-x, track, end, edge)
+                    return
+        raise SystemExit(f"no room for {net} to leave at the {edge} edge")
 
     def track_at(self, index, net, x):
         """The height of the piece of net's track in row index that lies over x."""

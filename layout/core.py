@@ -84,117 +84,10 @@ def twin(net):
     return TWIN_PORTS.get(net, net)
 
 
-class Blocks:
-    def __init__(self, layout, devices):
-        self.layout = layout
-        self.devices = devices
-        self.units = {}
-        self.dummies = 0
-        self.named = set()
-
-    def cell_name(self, name):
-        return name.replace(".", "_")
-
-    def expand(self, token):
-        """The blocks that one token of the placement stands for."""
-        if isinstance(token, list):
-            return [self.stack(token)]
-        name = token.lstrip("~")
-        name, _, count = name.partition("/")
-        device = self.devices[name]
-        self.named.add(name)
-        if token.startswith("~"):
-            self.dummies += 1
-            return [common.device_block(self.layout, f"dummy{self.dummies}",
-                                        common.dummy(device)).finish()]
-        units = int(count or 1)
-        if device["model"] == "cap_cmim":
-            units = common.capacitor_units(device)
-        placed = self.units.setdefault(name, [])
-        blocks = []
-        for _ in range(units if not count else 1):
-            placed.append(units)
-            cell = self.cell_name(f"{name}_{len(placed)}")
-            blocks.append(common.device_block(self.layout, cell, device, units).finish())
-        return blocks
-
-    def stack(self, lines):
-        prefix = lines[0][0].partition(".")[0]
-        for line in lines:
-            self.named.update(line)
-        lines = [[(self.cell_name(name), self.devices[name]) for name in line] for line in lines]
-        return common.resistor_stack(self.layout, f"{prefix}_resistors", lines).finish()
-
-    def check(self):
-        for name, placed in self.units.items():
-            if len(placed) != placed[0]:
-                raise SystemExit(f"{name}: {len(placed)} of {placed[0]} units placed")
-        missing = sorted(set(self.devices) - self.named)
-        if missing:
-            raise SystemExit(f"devices without a place: {', '.join(missing)}")
-
-
 def within(prefix, token):
     if isinstance(token, list):
         return [[f"{prefix}.{name}" for name in line] for line in token]
     return ("~" if token.startswith("~") else "") + f"{prefix}.{token.lstrip('~')}"
-
-
-def twin_token(token):
-    return ("~" if token.startswith("~") else "") + twin(token.lstrip("~"))
-
-
-def lay_out(blocks, start, gap=common.DEVICE_GAP):
-    """Blocks side by side from start, each with its left edge; and the width they take."""
-    placed, x = [], start
-    for block in blocks:
-        placed.append((block, x))
-        x = snap(x + block.width + gap)
-    return placed, snap(x - gap - start) if blocks else 0.0
-
-
-def gap_of(blocks):
-    resistors = all(block.cell.name.startswith(("xg_xr", "dummy")) for block in blocks)
-    return common.RES_GAP if resistors else common.DEVICE_GAP
-
-
-def place(layout, devices):
-    """Rows of (block, mirrored, x), symmetric about x = 0."""
-    blocks = Blocks(layout, devices)
-    rows = []
-    for spec in ROWS:
-        side_a = [block for token in spec.get("a", [])
-                  for block in blocks.expand(within(AMPLIFIER[0], token))]
-        side_b = [block for token in spec.get("a", [])
-                  for block in blocks.expand(within(AMPLIFIER[1], token))]
-        centre = spec.get("centre", [])
-        left = [block for token in centre for block in blocks.expand(token)]
-        right = [block for token in centre for block in blocks.expand(twin_token(token))]
-        axis = [block for token in spec.get("axis", []) for block in blocks.expand(token)]
-
-        row = []
-        axis_placed, axis_width = lay_out(axis, 0.0)
-        row += [(block, False, snap(x - axis_width / 2)) for block, x in axis_placed]
-        edge = axis_width / 2 + (common.DEVICE_GAP / 2 if axis else 0.0)
-        if left:
-            # from the axis out: the left side mirrored, the right side (the twins, of the
-            # same sizes) as drawn
-            gap = gap_of(left)
-            placed, width = lay_out(left, 0.0, gap)
-            start = edge + (gap / 2 if not axis else 0.0)
-            for (block, x), twin_block in zip(placed, right):
-                row.append((block, True, snap(-start - x - block.width)))
-                row.append((twin_block, False, snap(start + x)))
-            edge = start + width
-        placed, width = lay_out(side_a, 0.0)
-        start = snap(edge + MIDDLE_GAP)
-        for (block, x), twin_block in zip(placed, side_b):
-            # A's devices run from the outer edge in, and B's are their mirror images
-            row.append((block, False, snap(-start - width + x)))
-            row.append((twin_block, True, snap(start + width - x - block.width)))
-        rows.append(row)
-    blocks.check()
-    return rows
 
 
 def main():
@@ -206,10 +99,12 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
-    rows = place(layout, devices)
+    rows = common.place(layout, devices, ROWS, twin, lambda token: within(AMPLIFIER[0], token),
+                        MIDDLE_GAP)
     router = common.Router(layout, top, rows, twin)
     nets = {net for device in devices.values() for net in device["nets"]}
-    router.route(subckts["core"]["ports"], nets)
+    ports = subckts["core"]["ports"]
+    router.route(ports, nets, {port: "bottom" for port in ports})
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(common.ROOT, "build/layout/core.gds")
     common.write(layout, top, path)
     box = top.dbbox()
