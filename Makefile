@@ -1,14 +1,16 @@
 CORNER ?= typ
 CONFIG := signoff/turmic.toml
 PYTHON_EXE ?= python3
-GDS := build/layout/core.gds
-NETLIST := build/layout/core.spice
+BLOCKS := core rld bias
+DRAWN := $(BLOCKS) channel
+NETLISTS := $(DRAWN:%=build/layout/%.spice)
+LEF := build/layout/channel.lef
 SIM_BENCHES := bandwidth noise channel
 SIM_SAMPLES ?= 8
 
-.PHONY: sim test rules signoff crossings layout pending clean model record
+.PHONY: sim test drawn rules signoff crossings layout pending clean model record
 
-sim: $(NETLIST)
+sim: drawn
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -18,16 +20,30 @@ sim: $(NETLIST)
 test:
 	python3 -m pytest -q tests
 
-$(GDS): layout/core.py layout/common.py cells/core.spice cells/cfoa.spice cells/gain_net.spice
-	$(PYTHON_EXE) layout/core.py
+# every drawn block, the macro that places them, their extracted netlists and the
+# macro's abstract
+drawn: $(NETLISTS) $(LEF)
 
-$(NETLIST): $(GDS) layout/extracted.py
-	$(PYTHON_EXE) layout/extracted.py
+build/layout/%.gds: layout/%.py layout/common.py cells/%.spice
+	$(PYTHON_EXE) layout/$*.py
 
-rules: $(NETLIST)
-	$(PYTHON_EXE) layout/rules.py $(GDS) --netlist $(NETLIST)
+build/layout/core.gds: cells/cfoa.spice cells/gain_net.spice
 
-signoff: $(NETLIST)
+build/layout/channel.gds: layout/channel.py cells/channel.spice $(BLOCKS:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/channel.py
+
+build/layout/%.spice: build/layout/%.gds layout/extracted.py
+	$(PYTHON_EXE) layout/extracted.py $*
+
+$(LEF): build/layout/channel.gds layout/abstract.py
+	$(PYTHON_EXE) layout/abstract.py $< $@
+
+rules: drawn
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds --netlist build/layout/$$cell.spice || exit 1; \
+	done
+
+signoff: drawn
 	signoff run $(CONFIG)
 
 # the model bench at one corner, which compiles the Verilog-A model and runs the
@@ -35,24 +51,24 @@ signoff: $(NETLIST)
 # build/model/CORNER for the record
 MODEL_RUN := build/signoff/turmic.sim.model/spec/model/$(CORNER)
 
-model: $(NETLIST)
+model: drawn
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	mkdir -p build/model/$(CORNER)
 	cp $(MODEL_RUN)/cfoa.osdi $(MODEL_RUN)/params.inc $(MODEL_RUN)/header.spice build/model/$(CORNER)/
 
 # 30 s of the channel model, outside CI, with the nominal kcm and that of the worst
 # of 8 CMRR mismatch samples; run make model first at the same corner
-record: $(NETLIST)
+record: drawn
 	python3 scripts/record.py --corner $(CORNER)
 
-crossings: $(NETLIST)
+crossings: drawn
 	python3 scripts/crossings.py
 
-layout:
-	$(PYTHON_EXE) layout/core.py
-	$(PYTHON_EXE) layout/extracted.py
-	$(PYTHON_EXE) layout/render.py
-	signoff run signoff/core.toml
+# draws and checks every block and the macro, and renders the plots of the drawings
+layout: drawn
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/channel.gds doc/plots/channel_layout.png
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 pending:
 	@cat signoff/pending

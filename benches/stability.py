@@ -39,10 +39,11 @@ DRAWN_GUESS = "".join(f" v(xdut.xcore.{amplifier}_{net})={volts}" for amplifier 
                       for net, volts in (("vfp", 2.4), ("vfn", 0.6), ("z", 1.5))) \
     + " v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5"
 
-# the same loops in the drawn core, whose extracted netlist is flat and numbers its
+# the same loops in the drawn blocks, whose extracted netlists are flat and number their
 # devices: the output loops move every transistor pin on the output, which only the
-# output followers touch, and the rail loops move the gates on gpp and gpn, which
-# only the pass and copy devices have
+# output followers touch, the rail loops move the gates on gpp and gpn, which only the
+# pass and copy devices have, and the OTA's loop moves the MIMs between rld and inv,
+# which are the integrator's
 LOOPS_FLAT = [
     ("cfoa_a_g4", CORE, "core", "outp", "pins", "moved", "vdd"),
     ("cfoa_b_g4", CORE, "core", "outn", "pins", "moved", "vdd"),
@@ -52,7 +53,7 @@ LOOPS_FLAT = [
     ("rail_a_n", CORE, "core", "xa_gpn", "gates", "stay", "vdd"),
     ("rail_b_p", CORE, "core", "xb_gpp", "gates", "stay", "vdd"),
     ("rail_b_n", CORE, "core", "xb_gpn", "gates", "stay", "vdd"),
-    ("ota", RLD, "rld", "rld", ["xci1", "xci2"], "stay", "vdd"),
+    ("ota", RLD, "rld", "rld", "caps:inv", "stay", "vdd"),
 ]
 
 
@@ -115,6 +116,15 @@ def break_net(block, name, net, devices, new_name, is_port):
                 words[index] = moved
             found.add(head)
             out.append(" ".join(words))
+        elif isinstance(devices, str) and devices.startswith("caps:") and is_mim(words):
+            words, nodes = instance_nodes(line)
+            if devices[5:] in (words[index].lower() for index in nodes):
+                hits = [index for index in nodes if words[index].lower() == net]
+                for index in hits:
+                    words[index] = moved
+                if hits:
+                    found.add(head)
+            out.append(" ".join(words))
         elif isinstance(devices, str) and words[0][0].lower() == "x" and is_mos(words):
             words, nodes = instance_nodes(line)
             pins = nodes[1:2] if devices == "gates" else nodes
@@ -128,7 +138,7 @@ def break_net(block, name, net, devices, new_name, is_port):
             out.append(line)
     if isinstance(devices, str):
         if not found:
-            raise StabilityError(f"{name} has no transistor {devices} on {net}")
+            raise StabilityError(f"{name} has no device ({devices}) on {net}")
         return out
     missing = set(devices) - found
     if missing:
@@ -138,6 +148,10 @@ def break_net(block, name, net, devices, new_name, is_port):
 
 def is_mos(words):
     return any(word.lower() in MOS for word in words)
+
+
+def is_mim(words):
+    return words[0][0].lower() == "x" and any(word.lower() == "cap_cmim" for word in words)
 
 
 def lift(block, instance, new_child, new_name, ports):

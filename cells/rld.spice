@@ -60,10 +60,4 @@ xrn4 rn3 inv vss rhigh w=0.5u l=771u
 xci1 rld inv cap_cmim w=71.8u l=71.8u ; 7.7 pf, two for 15.5 pf
 xci2 rld inv cap_cmim w=71.8u l=71.8u
 
-* wire load
-cw1 inv vss 50f
-cw2 xp vss 30f
-cw3 xn vss 30f
-cw4 mir vss 20f
-
 .ends rld

@@ -92,6 +92,12 @@ def read_subckts(path, found=None):
     return found
 
 
+def devices_of(subckts, name):
+    """Kit devices of a subcircuit that holds no other."""
+    return {device["name"]: device for device in subckts[name]["devices"]
+            if device["model"] in MODELS}
+
+
 def flatten(subckts, top):
     """Kit devices of one level of subcircuits under top, named instance.device."""
     devices = {}
@@ -352,6 +358,7 @@ class Blocks:
         self.units = {}
         self.dummies = 0
         self.named = set()
+        self.stacked = set()
 
     def cell_name(self, name):
         return name.replace(".", "_")
@@ -384,10 +391,14 @@ class Blocks:
 
     def line_part(self, token):
         name = token.lstrip("~")
-        self.named.add(name)
         if token.startswith("~"):
+            self.named.add(name)
             self.dummies += 1
             return f"dummy{self.dummies}", dummy(self.devices[name])
+        if name in self.stacked:
+            raise SystemExit(f"{name}: placed twice (a device of its own in a mirrored stack?)")
+        self.stacked.add(name)
+        self.named.add(name)
         return self.cell_name(name), self.devices[name]
 
     def check(self):
@@ -400,9 +411,11 @@ class Blocks:
 
 
 def twin_token(token, twin):
+    """The token that the mirror puts in this one's place: twin() sees device names only."""
     if isinstance(token, list):
         return [[twin_token(name, twin) for name in line] for line in token]
-    return ("~" if token.startswith("~") else "") + twin(token.lstrip("~"))
+    name, slash, units = token.lstrip("~").partition("/")
+    return ("~" if token.startswith("~") else "") + twin(name) + slash + units
 
 
 def lay_out(blocks, start, gap=DEVICE_GAP):
@@ -770,7 +783,8 @@ class Router:
             steps = int((high - low) / (PITCH / 2)) + 1
             for step in range(steps + 1):
                 x = snap(middle + (step + 1) // 2 * PITCH / 2 * (1 if step % 2 else -1))
-                if not low <= x <= high:
+                # a one-pin track's ends are the pin's, which the snap may miss by a hair
+                if not low - 1e-6 <= x <= high + 1e-6:
                     continue
                 places = [x, -x] if paired else [x]
                 if paired and abs(x) < PITCH:
