@@ -67,7 +67,7 @@ crossings: drawn
 # draws and checks every block and the macro, and renders the plots of the drawings
 layout: drawn
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/plots/layout.png
-	$(PYTHON_EXE) layout/render.py build/layout/channel.gds doc/plots/channel_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/channel.gds doc/plots/macro.png
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 pending:
