@@ -125,7 +125,7 @@ def break_net(block, name, net, devices, new_name, is_port):
                 if hits:
                     found.add(head)
             out.append(" ".join(words))
-        elif isinstance(devices, str) and words[0][0].lower() == "x" and is_mos(words):
+        elif devices in ("pins", "gates") and words[0][0].lower() == "x" and is_mos(words):
             words, nodes = instance_nodes(line)
             pins = nodes[1:2] if devices == "gates" else nodes
             hits = [index for index in pins if words[index].lower() == net]
