@@ -92,6 +92,16 @@ def read_subckts(path, found=None):
     return found
 
 
+def turned(devices, names):
+    """The devices with the named resistors drawn end for end, so that a string that
+    folds back along a stack joins at one end of it."""
+    devices = dict(devices)
+    for name in names:
+        nets = devices[name]["nets"]
+        devices[name] = dict(devices[name], nets=[nets[1], nets[0]] + nets[2:])
+    return devices
+
+
 def devices_of(subckts, name):
     """Kit devices of a subcircuit that holds no other."""
     return {device["name"]: device for device in subckts[name]["devices"]
@@ -432,15 +442,16 @@ def gap_of(blocks):
 
 
 def place(layout, devices, table, twin=lambda net: net, side=lambda token: token,
-          middle_gap=DEVICE_GAP):
+          middle_gap=DEVICE_GAP, kind=Blocks):
     """Rows of (block, mirrored, x), symmetric about x = 0, from a placement table.
 
     Each row of the table may hold: "axis", devices centred on the axis and not mirrored;
     "centre", devices from the axis out on the left, whose twins take the mirrored places
     on the right (a device that is its own twin gets a unit on each side); and "a",
     devices of the left half from the outer edge in, whose twins are the mirror images on
-    the right. side maps an "a" token to its device name."""
-    blocks = Blocks(layout, devices)
+    the right. side maps an "a" token to its device name, and kind is the class that
+    draws the tokens."""
+    blocks = kind(layout, devices)
     rows = []
     for spec in table:
         side_a = [block for token in spec.get("a", []) for block in blocks.expand(side(token))]

@@ -51,10 +51,7 @@ def beside(centre, left, right, gap=common.DEVICE_GAP):
 
 def main():
     subckts = common.read_subckts(os.path.join(common.ROOT, "cells", "rld.spice"))
-    devices = common.devices_of(subckts, "rld")
-    for name in TURNED:
-        nets = devices[name]["nets"]
-        devices[name] = dict(devices[name], nets=[nets[1], nets[0]] + nets[2:])
+    devices = common.turned(common.devices_of(subckts, "rld"), TURNED)
 
     layout = db.Layout()
     layout.dbu = 0.001

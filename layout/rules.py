@@ -211,17 +211,28 @@ def floating(layout, cell, numbers, path):
     names = [match.group(1) for match in map(FLOATING.match, path.read_text().splitlines()) if match]
     bodies = list(region(layout, cell, numbers, "PolyRes.drawing").each())
     dbu = layout.dbu
-    violations, used = [], set()
+    candidates = {}
     for name in names:
         points = [db.DPoint(x, y).to_itype(dbu) for x, y in places(name)]
-        found = {index for index, body in enumerate(bodies) for point in points
-                 if body.inside(point)}
-        # a resistor's body is one net: a second floating net in it is something else
-        if len(found) == 1 and not found & used:
-            used |= found
-        else:
-            violations.append(name)
-    note = (f"{len(used)} of {len(names)} floating nets are poly resistor bodies, "
+        candidates[name] = sorted({index for index, body in enumerate(bodies)
+                                   for point in points if body.inside(point)})
+
+    # a resistor's body is one net, so each floating net needs a body of its own: a name
+    # that reads into two bodies takes the one that the others leave (a matching)
+    owner = {}
+
+    def claim(name, seen):
+        for index in candidates[name]:
+            if index in seen:
+                continue
+            seen.add(index)
+            if index not in owner or claim(owner[index], seen):
+                owner[index] = name
+                return True
+        return False
+
+    violations = [name for name in names if not claim(name, set())]
+    note = (f"{len(owner)} of {len(names)} floating nets are poly resistor bodies, "
             f"{len(bodies)} bodies drawn")
     if not violations:
         return [], None, note

@@ -222,6 +222,24 @@ def test_second_floating_net_in_one_body_fails(tmp_path):
     assert counts["float"] == 1
 
 
+def test_name_read_two_ways_takes_the_body_left_free(tmp_path):
+    # net_n0_2_5 can only be the second body, so net_0_5_10, which reads into either,
+    # is the first body's, in both orders of the netlist
+    gds = build(tmp_path, cases.ambiguous_bodies)
+    for names in (("net_0_5_10", "net_n0_2_5"), ("net_n0_2_5", "net_0_5_10")):
+        result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, *names))
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert counts["float"] == 0
+
+
+def test_name_read_two_ways_with_both_bodies_taken_fails(tmp_path):
+    gds = build(tmp_path, cases.ambiguous_bodies)
+    names = ("net_0_5_10", "net_n0_2_5", "net_0_6_9_5")
+    result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, *names))
+    assert result.returncode == 1
+    assert counts["float"] == 1
+
+
 def test_floating_net_of_another_name_fails(tmp_path):
     gds = build(tmp_path, cases.resistor_bodies)
     result, counts, _ = run_rules(gds, "--netlist", netlist(tmp_path, "xa_stray"))

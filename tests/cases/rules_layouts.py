@@ -76,3 +76,10 @@ def resistor_bodies(path):
     # two poly resistor bodies, 1 by 20 um, at x 0 and 10 um; no device near a tie matters
     write(path, [(POLYRES, (0, 0.6, 1, 20.6)), (POLYRES, (10, 0.6, 11, 20.6)),
                  (ACTIV, (30, 0, 31, 1)), (PSD, (29.5, -0.5, 31.5, 1.5))])
+
+
+def ambiguous_bodies(path):
+    # two small bodies placed so that net_0_5_10 reads as (0.5, 10) in the first and as
+    # (0, 5.1) in the second; no device near a tie matters
+    write(path, [(POLYRES, (0.2, 9, 1, 11)), (POLYRES, (-0.5, 4, 0.1, 6)),
+                 (ACTIV, (30, 0, 31, 1)), (PSD, (29.5, -0.5, 31.5, 1.5))])
