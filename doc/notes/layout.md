@@ -1,8 +1,8 @@
-# Layout of the core
+# Layout
 
-The core (both current-feedback amplifiers and the gain network) is drawn as one flat cell, `core`, by `layout/core.py`, which holds the placement table and the core's twin mapping. What later blocks will share is in `layout/common.py`: loading the kit's PCell library, reading a schematic, one block per device from the kit's PCells, stacks of resistors lying down, and the router of straight wires listed by net. The script reads every device's model, size and nets from the cfoa, gain_net and core schematics when it runs, and holds only the placement order by hand. A device that the table does not place stops the script with its name.
+All three blocks of the channel are drawn, each as one flat cell by a script of its own: the core (both current-feedback amplifiers and the gain network) by `layout/core.py`, the right-leg drive by `layout/rld.py` and the bias network by `layout/bias.py`. Each script holds a placement table and, for a mirror-symmetric block, its twin mapping. What they share is in `layout/common.py`: loading the kit's PCell library, reading a schematic, one block per device from the kit's PCells, stacks of resistors lying down, rows placed from a table, and the router of straight wires listed by net. Each script reads every device's model, size and nets from its schematics when it runs, and holds only the placement order by hand. A device that the table does not place stops the script with its name. `layout/channel.py` places the three drawn blocks in one macro and wires their ports, and `layout/abstract.py` writes the macro's LEF abstract.
 
-## Floorplan
+## Core floorplan
 
 Amplifier A is placed and routed left of the core's axis, and amplifier B is its mirror image on the right, device for device and wire for wire. The gain network and the input followers of both amplifiers sit on the axis. From the bottom, the rows hold:
 
@@ -21,11 +21,11 @@ The core is 939.0 x 391.3 um, 0.367 mm2, against 1834.8 x 826.5 um (1.52 mm2) be
 
 ## Routing
 
-Each device terminal is brought up on Metal2, in a stub of its own, to its net's Metal3 track in the channel above its row. A net with pins in more than one row has a Metal4 column near its pins that joins its tracks through a Via3 on each; the column stands where the tracks of all its rows together grow the least. Nothing crosses on one layer, so no router is needed. Tracks of nets that do not overlap share a slot.
+In every block, each device terminal is brought up on Metal2, in a stub of its own, to its net's Metal3 track in the channel above its row. A net with pins in more than one row has a Metal4 column near its pins that joins its tracks through a Via3 on each; the column stands where the tracks of all its rows together grow the least. Nothing crosses on one layer, so no router is needed. Tracks of nets that do not overlap share a slot.
 
 The router is given the twin mapping of the core (a net of A and its image in B; a unit of the gain network's strings and its image) and keeps the wiring mirrored: a net and its twin share a slot, and their columns stand at mirrored places; a net of the core's own (vdd, vss, the gain drive's nets) that has pins on both sides gets a mirrored pair of columns. Only the nets that cross the axis (the input followers' nets, one net of each string of the gain network, vna and vnb, and the two taps of the gain-4 branch) cannot be mirrored, since a track and its image would lie on each other. Each of their tracks is cut at its net's column, so that the outer piece is mirrored like any other, and the inner pieces go above every other track within their reach: A's nets upwards and B's in the reverse order above them, with an empty slot below. Each crossing piece then sees the mirror image of its twin's neighbours. The stubs that reach the crossing pieces differ in length between the twins, and the gain drive on the axis is not mirrored.
 
-Ports are Metal3 pins at the outer end of their net's lowest track. Every other net is labelled there with Metal3 text (xa_vfp and so on), so the extracted netlist keeps the schematic's names of all nets.
+Each port leaves its block on a Metal4 column from one of its net's tracks to the edge that faces the macro's routing channel, and is labelled there on the Metal4 pin layer. The router takes the lowest track (or the highest, for the top edge) from which a column can reach the edge without meeting another column or a MIM's via stack, and a port whose twin also leaves gets the mirrored column. Every other net is labelled with Metal3 text at the outer end of its lowest track (xa_vfp and so on), so the extracted netlist keeps the schematic's names of all nets.
 
 ## Devices
 
@@ -101,15 +101,53 @@ The five largest differences of the new drawing, from `python3 layout/twins.py -
 
 The largest difference left is 2.2 fF, on vfn, whose crossing pieces see mirrored neighbours but whose stubs to them differ in length. The common-mode rejection of the nominal extracted core at typ (gain 4, 50 Hz) rose from 100.5 dB (release run on revision 118b89f) to 139.0 dB (release run on revision bdae008; 139.1 and 139.2 dB at fast and slow), against 195.4 dB on the schematic, where only numerical error is left; the project's row cmrr_nominal_drawn holds it to at least 120 dB at typ. The worst sample of the mismatch run, which random mismatch sets, moved from 90.0 dB (fast, sample 12, revision 118b89f) to 90.03 dB (slow, sample 25, revision bdae008); the samples are new draws on the renumbered netlist. The stretch row (95 dB over every sample at every corner) is still missed, with 12 of the 90 samples under 95 dB: the drawing's own conversion of common mode, 10 dB under the worst sample's before, is now 49 dB under it, so mismatch alone sets the worst sample, and the symmetry did not move it.
 
+## Right-leg drive
+
+The right-leg drive is 782.2 x 116.8 um (0.091 mm2), in two rows. The eight rhigh legs of the averaging network (0.5 x 771 um each) set its width. They lie in a stack of ten lines, legs from outp alternating with legs from outn (rp1, rn1, rp2, rn2 and so on) between a dummy leg at each end. Every second leg of a string is drawn end for end, so each joint of a string is a short track at one end of the stack; the joints' capacitance fell from about 175 fF to 3 to 7 fF with it. The kit's LVS lets a resistor's ends swap.
+
+The devices share the row above the legs. The input pair (xm1, xm2) and its mirror (xm3, xm4) are each drawn as two units in common centroid about the block's axis, m1 m2 | m2 m1 and m3 m4 | m4 m3, with a dummy at each end of each group. The two integrator MIMs (xci1, xci2) stand side by side at the left end with the class-AB control, and the bias reference, the precharge MIM, the output stage and the Miller MIM at the right end. Every port leaves at the top edge.
+
+The virtual ground inv has pins on both sides of the axis, so it gets a mirrored pair of columns, and its track in the channel above the legs runs the whole width (about 270 fF), which is small beside the 15.5 pF of the integrator.
+
+## Bias network
+
+The bias network is 581.6 x 96.8 um (0.056 mm2), mirror-symmetric about the axis: the iba and i2a branches lie left of it and the ibb and i2b branches are their mirror images, and every other device sits on the axis or has units on both sides. From the bottom, the rows hold:
+
+| Row | Devices |
+|---|---|
+| 0 | the replica npn13G2 (xqr) on the axis with its M2 copy (xmr2, xmr2s, four units each) on both sides, then the n reference in mirrored halves and the output devices whose gates sit at vss (xmoah, xmo2ah, xmorh, xmoqh and their twins) |
+| 1 | on the axis, the unmirrored resistors in seven lines of two and the precharge MIM; on each side, a stack of the A and B branches' degeneration units |
+| 2 | every mirror of the p side in one common-centroid row, each unit with its cascode unit on top in one NWell |
+
+In row 2, the block-current outputs (xmoa, xmob, xmor, xmoq) sit around the axis with their reference xmpr, and the M2 replica outputs (xmo2a, xmo2b) outside them with their reference xmr2p. Every output and its reference are split into 2.5 um units (xmoq into two 1.25 um units) whose centroids all lie on the axis. The degeneration of each branch is split into equal series units in the schematic (xroa into two 55 um units, xro2a into eight), and the A and B units form a checkerboard across the two side stacks: each branch has half its units on each side, with the same centroid, and its string crosses the axis once. The 440 um resistors are drawn as four 110 um units in series to fit the width. At typ, these splits move iba by -0.06 % and i2a by -0.10 % on the schematic.
+
+The ports iba, ibb, i2a, i2b, vdd and vss leave at the top edge, toward the core, and iref and ibr at the bottom edge. iba and ibb leave at -133.05 and +133.05 um, i2a and i2b at -170.25 and +170.25 um.
+
+## Channel macro
+
+The macro is 951.0 x 634.5 um (0.603 mm2): the core on top, the bias network under it and the right-leg drive at the bottom, each centred on the core's axis, with a routing channel between each pair. Each block's ports drop on Metal4 from its edge to their net's Metal3 track in the channel. In each channel a table in `layout/channel.py` gives each net its slot, the ports that drop from the block above in the upper slots and those that rise from the block below in the lower ones, so that no two Metal4 drops of different nets meet; the script stops if two do, or if two nets of one slot overlap. outp and outn join the core to the right-leg drive on Metal4 columns beside the bias network.
+
+| Pin | Edge | Metal | Net |
+|---|---|---|---|
+| inp, outp, gain, iref | left | Metal3 | electrode input A, output of A, gain select, bias reference |
+| inn, outn, vref, rld | right | Metal3 | electrode input B, output of B, right-leg reference, right-leg drive |
+| vdd, vss | both, in both channels | Metal3, 3 um straps | supply |
+
+inp and inn reach the core along mirrored paths: the same slot of the upper channel from mirrored ports of the core to mirrored edges. The supply runs as 3 um Metal3 straps across both channels, joined by 3 um Metal4 columns at each side. The channel draws about 19 uA, so a strap carries far below a milliampere.
+
+## Abstract
+
+`layout/abstract.py` writes build/layout/channel.lef from the macro's GDS: its size, each pin's Metal3 shapes, and on every metal one obstruction over all of that metal that is not a pin. The pins lie in a 2 um band at each side, which no other Metal3 enters, so the Metal3 obstruction leaves them free. The channel's configuration runs signoff's lef check on it.
+
 ## Floating nets of the extraction
 
-The extracted netlist holds 90 floating nets, each tied to ground by an Rfloat. They are not wires: the core has 90 poly resistors (58 in the amplifiers, 30 in the gain network and two dummies), and each floating net is the body of one of them. Magic's extraction for the kit writes the resistor body (its pres or xres region) as a node of its own, with its capacitance to the substrate and to its neighbours and no connection, and signoff ties it down with an Rfloat. The old drawing had the same 90. The kit's resistor model already carries each body's capacitance to the substrate at its terminals, so the netlist is left as it is; the couplings of the bodies to other nets are lost from it, 1 fF or less for each gain unit. `make rules` reads the extracted netlist and fails on any floating net that lies in no resistor body (PolyRes), or on a second one in the same body; it passes with all 90 in bodies. The requirement of no Rfloat at all stays open in signoff/pending as a tool item.
+Each extracted netlist holds floating nets, each tied to ground by an Rfloat: 90 in the core, 10 in the right-leg drive, 35 in the bias network and 135 in the macro. They are not wires. Each is the body of one poly resistor: Magic's extraction for the kit writes the resistor body (its pres or xres region) as a node of its own, with its capacitance to the substrate and to its neighbours and no connection, and signoff ties it down with an Rfloat. The kit's resistor model already carries each body's capacitance to the substrate at its terminals, so the netlists are left as they are; the couplings of the bodies to other nets are lost from them, 1 fF or less for each gain unit. `make rules` reads each extracted netlist and fails on any floating net that lies in no resistor body (PolyRes), or that cannot have a body of its own. signoff names a floating net after a point of it (net_X_Y in um), and a name such as net_149_38_41 reads two ways; the script gives each net a body that one of its readings lies in, such that no body has two nets. Every floating net of the four netlists is a body. The requirement of no Rfloat at all stays open in signoff/pending as a tool item.
 
 ## Probes and the extracted netlist
 
-Transistors are renumbered by the extraction. The rails and output-sweep benches therefore run through benches/inner.py, which finds the fingers of a schematic device in the extracted netlist by their nets and width, and the stability bench breaks its loops by net (the transistor pins on an output, or the gates on gpp and gpn).
+Transistors are renumbered by the extraction. The rails and output-sweep benches therefore run through benches/inner.py, which finds the fingers of a schematic device in the extracted netlist by their nets and width, and the stability bench breaks its loops by net: the transistor pins on an output, the gates on gpp and gpn, and the right-leg OTA's MIMs between rld and inv (its integrator).
 
-The extraction sees no selft, so the npn13G2 of signoff's netlist carry the kit's self-heating, and the operating points failed with NaN temperatures at every corner. layout/extracted.py runs `signoff extract`, copies the schematic's selft=0 onto every npn13G2, and writes build/layout/core.spice, which both configurations name as the core's extracted netlist. Nothing else in the netlist is changed.
+The extraction sees no selft, so the npn13G2 of signoff's netlist carry the kit's self-heating, and the core's operating points failed with NaN temperatures at every corner. layout/extracted.py runs `signoff extract` on one cell and copies the schematic's selft=0 onto every npn13G2 of its netlist, and writes build/layout/CELL.spice, which every configuration names as the cell's extracted netlist. Nothing else in the netlist is changed.
 
 ## Verification
 
