@@ -15,6 +15,9 @@ cloadn outn 0 10p
 xpatient inp inn rld body patient vos={vos} vac=1
 
 .nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5 v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
+* KLU, where the default solver lost the operating point at slow with the right-leg
+* drive extracted (operating-point note)
+.options klu
 
 .control
 set num_threads=1
