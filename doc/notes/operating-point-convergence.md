@@ -37,7 +37,7 @@ The crossings of revision 940a2a5 lost the rails bench at sf_cold_low and fs_col
 The first sign-off run of the redrawn core (revision 39dea98, `signoff run signoff/turmic.toml --release`) failed two rows at fast. Three of the 30 CMRR mismatch samples (17, 23 and 29) fell back to the transient operating point after gmin and source stepping failed, and gave 58.7, 53.1 and 49.5 dB, while every sample that converged gave 90.0 dB or more at every corner. The whole-channel transient bench lost its starting point at fast: gmin stepping, source stepping and the transient fallback all failed, so the main-function row had no value there. The mismatch draws are new on the redrawn netlist, whose devices are numbered anew, so these are other samples than before. Rerun by hand from the run's decks with `.options klu`, the three samples converged by gmin stepping and gave 111.8, 97.6 and 97.9 dB; a sample that had converged without it (fast, 12) moved from 97.94 to 98.04 dB; and the channel bench converged directly at fast with a gain error of -0.031 %. The CMRR bench now uses KLU and turns the transient fallback off (`optran 1 1 1 0 10u 0`), so a sample whose point Newton, gmin and source stepping cannot find fails the run instead of giving a figure. The channel bench uses KLU.
 
 ## Ninth occurrence
-With the right-leg drive and the bias network drawn, the channel's configuration first simulated both blocks extracted. The sign-off run on that working copy (revision 31089f2 with the bias network redrawn short, `signoff run signoff/turmic.toml` in a clean clone) lost the operating points of the bandwidth bench (slow and fast; at slow a gain of 4.7 at 1 Hz in place of 2), the right-leg bench (slow and fast; at slow a 133 Hz crossover from the transient fallback), the offset linearity bench (slow), the stability bench (slow, first loop), the DC stress bench (slow, 0 C) and the supply bench (typ, transient fallback). With the extracted right-leg drive and the bias network's schematic, only the offset linearity bench lost its point (slow), and KLU, which the other channel benches already use, found it (0.00035 %, as before).
+With the right-leg drive and the bias network drawn, the channel's configuration first simulated both blocks extracted. The sign-off run of revision 864e434 (`signoff run signoff/turmic.toml` in a clean clone) lost the operating points of the bandwidth bench (slow and fast; at slow a gain of 4.7 at 1 Hz in place of 2), the right-leg bench (slow and fast; at slow a 133 Hz crossover from the transient fallback), the offset linearity bench (slow), the stability bench (slow, first loop), the DC stress bench (slow, 0 C) and the supply bench (typ, transient fallback). With the extracted right-leg drive and the bias network's schematic (the same revision with the bias network's layout keys taken out), only the offset linearity bench lost its point (slow), and KLU, which the other channel benches already use, found it (0.00035 %, as before).
 
 The extracted bias network alone converges at slow, and so does the channel with it when every node starts from a converged deck's value (outputs 1.4995 V, body 1.423 V, the point of the schematic). A start-up transient from a supply ramp settles there too (412 us at slow). Neither a .nodeset of the bias network's own nodes nor one of the core's rails, Z nodes and inverting inputs was enough. KLU or the default solver, 200 gmin and source steps, 5000 iterations, a 1e10 Ohm node shunt, gmin=1e-12, reltol=1e-3, a first point at 27 C and a 3 ms pseudo-transient with a 2 us supply ramp all failed on the right-leg deck at slow; the pseudo-transient ended 12 mV from the point, which is no equilibrium. The extraction's parasitic capacitors and floating resistor bodies are not the cause: the deck still failed without them. Merging the layout's parallel units back into the schematic's devices made the deck converge, and merging only the n reference's units did too, but drawing the n reference as single devices did not help the other benches, so the cause is the Newton path, not a device.
 
