@@ -116,18 +116,16 @@ def break_net(block, name, net, devices, new_name, is_port):
                 words[index] = moved
             found.add(head)
             out.append(" ".join(words))
-        elif isinstance(devices, str) and devices.startswith("caps:") and is_mim(words):
+        elif (isinstance(devices, str) and devices.startswith("caps:") and is_mim(words)
+              or devices in ("pins", "gates") and words[0][0].lower() == "x" and is_mos(words)):
             words, nodes = instance_nodes(line)
-            if devices[5:] in (words[index].lower() for index in nodes):
-                hits = [index for index in nodes if words[index].lower() == net]
-                for index in hits:
-                    words[index] = moved
-                if hits:
-                    found.add(head)
-            out.append(" ".join(words))
-        elif devices in ("pins", "gates") and words[0][0].lower() == "x" and is_mos(words):
-            words, nodes = instance_nodes(line)
-            pins = nodes[1:2] if devices == "gates" else nodes
+            if devices == "gates":
+                pins = nodes[1:2]
+            elif devices == "pins":
+                pins = nodes
+            else:
+                # a MIM between net and the named net
+                pins = nodes if devices[5:] in (words[index].lower() for index in nodes) else []
             hits = [index for index in pins if words[index].lower() == net]
             for index in hits:
                 words[index] = moved

@@ -120,19 +120,11 @@ def main():
     subckts = common.read_subckts(os.path.join(common.ROOT, "cells", "bias.spice"))
     devices = common.turned(common.devices_of(subckts, "bias"), TURNED)
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("bias")
+    layout, top = common.start("bias")
     rows = common.place(layout, devices, ROWS, twin, kind=Blocks)
-    router = common.Router(layout, top, rows, twin)
-    nets = {net for device in devices.values() for net in device["nets"]}
     ports = subckts["bias"]["ports"]
-    router.route(ports, nets, {port: EXITS.get(port, "top") for port in ports})
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(common.ROOT, "build/layout/bias.gds")
-    common.write(layout, top, path)
-    box = top.dbbox()
-    print(f"bias: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(devices)} devices")
+    router = common.draw(layout, top, rows, devices, ports,
+                         {port: EXITS.get(port, "top") for port in ports}, twin)
     for port in ports:
         x, _, _, edge = router.exits[port]
         print(f"  {port}: {edge} edge, x = {x:.2f} um")

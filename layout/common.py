@@ -817,6 +817,27 @@ class Router:
         raise SystemExit(f"no track of {net} over x = {x:.3f} in row {index}")
 
 
+def start(name):
+    """A layout in um with one empty top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def draw(layout, top, rows, devices, ports, exits, twin=lambda net: net):
+    """Routes a block, labels every net of its devices, writes it to the path given on
+    the command line or to build/layout/CELL.gds, prints its size, and gives the router."""
+    router = Router(layout, top, rows, twin)
+    router.route(ports, {net for device in devices.values() for net in device["nets"]}, exits)
+    name = top.name
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, f"build/layout/{name}.gds")
+    write(layout, top, path)
+    box = top.dbbox()
+    print(f"{name}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, "
+          f"{len(devices)} devices")
+    return router
+
+
 def write(layout, top, path):
     top.flatten(-1, True)
     options = db.SaveLayoutOptions()

@@ -13,7 +13,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import common  # noqa: E402
-from common import db, snap  # noqa: E402
 
 AMPLIFIER = ("xa", "xb")
 TWIN_PORTS = {"inp": "inn", "outp": "outn", "iba": "ibb", "i2a": "i2b", "vna": "vnb"}
@@ -96,20 +95,11 @@ def main():
         common.read_subckts(os.path.join(common.ROOT, "cells", f"{name}.spice"), subckts)
     devices = common.flatten(subckts, "core")
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("core")
+    layout, top = common.start("core")
     rows = common.place(layout, devices, ROWS, twin, lambda token: within(AMPLIFIER[0], token),
                         MIDDLE_GAP)
-    router = common.Router(layout, top, rows, twin)
-    nets = {net for device in devices.values() for net in device["nets"]}
     ports = subckts["core"]["ports"]
-    router.route(ports, nets, {port: "bottom" for port in ports})
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(common.ROOT, "build/layout/core.gds")
-    common.write(layout, top, path)
-    box = top.dbbox()
-    print(f"core: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(devices)} devices")
+    common.draw(layout, top, rows, devices, ports, {port: "bottom" for port in ports}, twin)
 
 
 if __name__ == "__main__":

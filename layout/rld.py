@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import common  # noqa: E402
-from common import db, snap  # noqa: E402
+from common import snap  # noqa: E402
 
 # every second leg of a string is drawn end for end, so that each joint is a short track
 # at one end of the stack
@@ -53,20 +53,11 @@ def main():
     subckts = common.read_subckts(os.path.join(common.ROOT, "cells", "rld.spice"))
     devices = common.turned(common.devices_of(subckts, "rld"), TURNED)
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("rld")
+    layout, top = common.start("rld")
     legs, pairs, left, right = common.place(layout, devices, ROWS)
     rows = [legs, beside(pairs, left, right)]
-    router = common.Router(layout, top, rows)
-    nets = {net for device in devices.values() for net in device["nets"]}
     ports = subckts["rld"]["ports"]
-    router.route(ports, nets, {port: "top" for port in ports})
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(common.ROOT, "build/layout/rld.gds")
-    common.write(layout, top, path)
-    box = top.dbbox()
-    print(f"rld: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(devices)} devices")
+    common.draw(layout, top, rows, devices, ports, {port: "top" for port in ports})
 
 
 if __name__ == "__main__":

@@ -82,9 +82,11 @@ The project needs `signoff`, the sign-off tool installed on the project's machin
 
 The machine must have ngspice 45, OpenVAF, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (numpy, matplotlib, pytest and klayout) install from PyPI.
 
-Draw the core, extract it and run its own sign-off (DRC, LVS, extraction, the core's bandwidth and area rows and the layout fault), with the layout plot in `doc/plots`:
+Draw the core, the right-leg drive and the bias network, place them in the channel macro, extract all four, write the macro's LEF abstract, and run the sign-off of each drawing (DRC, LVS, extraction, the block's own row and its layout fault, and for the macro the abstract and the whole-channel gain), with the plots of the core and the macro in `doc/plots`:
 
     python3 -m pip install -r requirements.txt && make layout
+
+`make drawn` only draws, extracts and writes the abstract. The drawings, extracted netlists and the LEF are build outputs under `build/layout`, never committed.
 
 Run the closed-loop response, noise, CMRR and whole-channel transient at one corner, with the plots in `doc/plots`. The CMRR curve comes from mismatch samples that `make sim` draws at the same corner (eight by default, `SIM_SAMPLES=N` for another count), so it runs alone at any corner:
 
@@ -98,19 +100,19 @@ Run the tests of the measurement code, the layout rule script and the twin-net s
 
     python3 -m pip install -r requirements.txt && make test
 
-`make signoff` runs the whole sign-off of the channel, which takes about 20 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on the drawn core and checks that every floating net of its extracted netlist is a poly resistor's body, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md` (91 runs, three at a time, about 45 minutes on 8 cores), and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
+`make signoff` runs the whole sign-off of the channel, which takes about 20 minutes on 8 cores. `make rules` measures the two layout rules of the project's own on every drawing and checks that every floating net of each extracted netlist is a poly resistor's body, `make crossings` runs the crossings outside the locked corners into `doc/crossings.md` (91 runs, three at a time, about 45 minutes on 8 cores), and `make pending` prints the open items. The continuous-integration script `.ci/run` installs what the project uses, runs `make drawn`, and runs `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending` and runs `make rules` and `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block (cfoa, gain_net, rld, bias) and the two levels above them (core, channel) |
-| benches | ngspice decks of each row, the electrode model, the references, the loop-gain bench, the model bench, the record deck and the runner that finds devices in the extracted core |
-| layout | the core's layout script and the drawing module it shares (kit, device blocks, straight wires by net), its extraction step, the plot, the layout rule script and the twin-net capacitance script |
+| benches | ngspice decks of each row and of each drawn block's own row, the electrode model, the references, the loop-gain bench, the model bench, the record deck and the runner that finds devices in the extracted core |
+| layout | one layout script for each drawn block (core, rld, bias) and for the channel macro, the drawing module they share (kit, device blocks, placement tables, straight wires by net), the extraction step, the LEF abstract writer, the plot, the layout rule script and the twin-net capacitance script |
 | model | the Verilog-A model of one amplifier and the channel model around it |
 | measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress over a transient and at the operating points of both gain states, the model's parameters and the record |
 | tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the two sign-off configurations, the locked limits and the pending list |
+| signoff | the sign-off configurations (the channel's rows, the core, the right-leg drive, the bias network and the channel macro), the locked limits and the pending list |
 | crossings | the configuration of the runs outside the locked corners |
 | scripts | the plot script of `make sim`, the record script of `make record` and the crossings script |
 | doc | datasheet, design notes, design review table and plots |

@@ -122,6 +122,29 @@ The table is from the release run (extracted core). ri is an effective value tha
 
 The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the inn electrode, the one-lead imbalance of the common-mode rejection tests of the ECG standards (IEC 60601-2-47, ANSI/AAMI EC13), because the electrodes of a patch are never matched. It runs each gain with the nominal kcm and with the kcm of the least-CMRR sample of an 8-sample mismatch run of the CMRR bench at the same corner, taken as acm / (2 G) from that sample's 50 Hz responses, and lists both values.
 
+## Layout
+
+The channel is delivered as one macro, `channel`, drawn on IHP SG13G2 with Metal1 to TopMetal1. It is 951.0 x 634.5 um (0.603 mm2). The core lies on top, the bias network under it and the right-leg drive at the bottom, all three centred on the core's axis, with a routing channel between each pair. Amplifier B is the mirror image of amplifier A about that axis, and the bias network feeds both from mirrored outputs.
+
+![channel macro](plots/macro.png)
+
+| Block | Cell | Size (um) | Area (mm2) | Contents |
+|---|---|---|---|---|
+| core | core | 939.0 x 391.3 | 0.367 | both current-feedback amplifiers and the gain network, 312 devices |
+| bias network | bias | 581.6 x 96.8 | 0.056 | mirrors, replica and degeneration, 66 devices |
+| right-leg drive | rld | 782.2 x 116.8 | 0.091 | OTA, integrator MIMs and the eight averaging legs, 32 devices |
+| channel | channel | 951.0 x 634.5 | 0.603 | the three blocks, two routing channels and the supply straps |
+
+Every pin lies on Metal3 in a 2 um band at the macro's left or right edge. The abstract (`build/layout/channel.lef`, written by `layout/abstract.py` from the drawing) gives each pin's shape and an obstruction over all other metal of each layer.
+
+| Pin | Edge | Metal | Width |
+|---|---|---|---|
+| inp, outp, gain, iref | left | Metal3 | 0.4 um |
+| inn, outn, vref, rld | right | Metal3 | 0.4 um |
+| vdd, vss | left and right, two of each per edge | Metal3 | 3 um |
+
+inp and inn reach the core along mirrored paths, and so do outp and outn between the core and the routing channel. The supply straps run across both routing channels and are joined by Metal4 columns at each side. The channel draws about 20 uA, far below what a 0.4 um track carries.
+
 ## Application circuit
 
     right arm  o--[ electrode: 51k || 47n ]--------------------- inp
