@@ -21,62 +21,75 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision bdae008, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 35 rows met. Later revisions change no cell, bench or drawing (documents, the record, the plots, and the scripts and tests that report on the drawing), and CI repeats the whole sign-off on each. The core (both amplifiers and the gain network) is drawn, and every bench simulates its extracted netlist (capacitance extraction of `build/layout/core.gds`), with the bias and right-leg blocks as schematics. The Source column says so for each row. The core was redrawn on revision 39dea98 (compact, and amplifier B the mirror image of A, wire for wire). The extraction numbers its devices anew, and the large devices are drawn as more units, so the fixed seeds fall on new mismatch draws: the worst CMRR sample is now sample 25 at slow (90.03 dB) where it was sample 12 at fast (90.0 dB), and the offset's 3 sigma at fast moved from -4.71 to -5.20 mV. The nominal extracted CMRR at typ, which only the drawing's asymmetry sets, rose from 100.5 dB to 139.0 dB.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision cf38664, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 35 rows met. Later revisions change no cell, bench behaviour or drawing (documents, the plots, and a shared routine of the layout scripts and of the loop-gain bench, after which the drawings are identical in KLayout's layout diff and the loop-break tests pass), and CI repeats the whole sign-off on each. All three blocks are drawn: the core (both amplifiers and the gain network), the right-leg drive and the bias network. The benches simulate the extracted netlists of the core and the right-leg drive (capacitance extraction of `build/layout/core.gds` and `build/layout/rld.gds`) and the bias network's schematic, because with the bias network's extracted netlist ngspice lost the operating points of several benches (signoff/pending, bias_extracted; the operating-point note, ninth occurrence). The extracted bias network is simulated by its own configuration and by the macro's gain row, below. The Source column names the netlists of each row: "extracted core and rld" for the benches of the whole channel, and "extracted core" for those that hold only the core and the bias network (the model, rails and output-sweep benches). Against the release run on revision bdae008, where the right-leg drive was a schematic with estimated wire loads, the worst CMRR sample moved from 90.03 to 89.83 dB (slow, sample 25), the offset's 3 sigma at fast from -5.20 to -5.29 mV, and the start-up time at slow from 405 to 412 us; every other figure moved by less than 1 %.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Supply current | at most 30 uA | 19.4 uA | typ | extracted core | met |
-| CMRR, 50 Hz, gain 4 | at least 80 dB | 139.0 dB | typ | extracted core | met |
-| CMRR, mismatch run | at least 80 dB | 90.03 dB | slow, sample 25 | extracted core, 30 samples per corner | met |
-| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.07 uVrms | fast | extracted core | met |
-| Bandwidth, gain 2 | at least 20 kHz | 32.0 kHz | slow | extracted core | met |
-| Bandwidth, gain 4 | at least 20 kHz | 21.68 kHz | slow | extracted core | met |
-| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast | extracted core | met |
-| Offset, 3 sigma, gain 4 | ±9 mV | -5.20 mV (mean - 3 sigma) | fast, 30 samples | extracted core | met |
-| Offset linearity, gain 2 | at most 1 % | 0.00035 % | slow | extracted core | met |
+| Supply current | at most 30 uA | 19.4 uA | typ | extracted core and rld | met |
+| CMRR, 50 Hz, gain 4 | at least 80 dB | 139.0 dB | typ | extracted core and rld | met |
+| CMRR, mismatch run | at least 80 dB | 89.83 dB | slow, sample 25 | extracted core and rld, 30 samples per corner | met |
+| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.07 uVrms | fast | extracted core and rld | met |
+| Bandwidth, gain 2 | at least 20 kHz | 32.0 kHz | slow | extracted core and rld | met |
+| Bandwidth, gain 4 | at least 20 kHz | 21.67 kHz | slow | extracted core and rld | met |
+| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast | extracted core and rld | met |
+| Offset, 3 sigma, gain 4 | ±9 mV | -5.29 mV (mean - 3 sigma) | fast, 30 samples | extracted core and rld | met |
+| Offset linearity, gain 2 | at most 1 % | 0.00035 % | slow | extracted core and rld | met |
 | Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.156 dB | fast | model against extracted core | met |
-| Main function, typical | ±1 % | -0.026 % | typ | extracted core | met |
-| Main function, every corner | ±2 % | -0.034 % | slow | extracted core | met |
-| Current-feedback loop phase margin | at least 45 deg | 56.5 deg | fast | extracted core | met |
-| Rail loop phase margin | at least 45 deg | 55.4 deg | fast | extracted core | met |
-| Right-leg OTA phase margin | at least 45 deg | 78.1 deg | slow | extracted core | met |
-| Start-up | at most 1000 us | 405 us | slow | extracted core | met |
-| CMRR stretch, mismatch run | at least 95 dB | 90.03 dB | slow, sample 25 | extracted core | missed, gates nothing |
-| Bandwidth match stretch | 0.9 to 1.1 | 0.591 | fast | extracted core | missed, gates nothing |
+| Main function, typical | ±1 % | -0.026 % | typ | extracted core and rld | met |
+| Main function, every corner | ±2 % | -0.034 % | slow | extracted core and rld | met |
+| Current-feedback loop phase margin | at least 45 deg | 56.5 deg | fast | extracted core and rld | met |
+| Rail loop phase margin | at least 45 deg | 55.4 deg | fast | extracted core and rld | met |
+| Right-leg OTA phase margin | at least 45 deg | 77.5 deg | slow | extracted core and rld | met |
+| Start-up | at most 1000 us | 412 us | slow | extracted core and rld | met |
+| CMRR stretch, mismatch run | at least 95 dB | 89.83 dB | slow, sample 25 | extracted core and rld | missed, gates nothing |
+| Bandwidth match stretch | 0.9 to 1.1 | 0.590 | fast | extracted core and rld | missed, gates nothing |
 
 The project adds its own rows from the design reviews, each at the three corners but the drawing's CMRR row, which is judged at typ. The four rating rows run at 0 C and at 70 C at each corner, in place of the corner's own temperature, so that the 3.6 V supply is judged cold as well as hot:
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Current-feedback loop margin | at least 50 deg | 56.5 deg | fast | extracted core | met |
-| CMRR of the nominal extracted core, 50 Hz, gain 4 (typical corner only: it judges the drawing) | at least 120 dB | 139.0 dB | typ | extracted core | met |
+| Current-feedback loop margin | at least 50 deg | 56.5 deg | fast | extracted core and rld | met |
+| CMRR of the nominal extracted core, 50 Hz, gain 4 (typical corner only: it judges the drawing) | at least 120 dB | 139.0 dB | typ | extracted core and rld | met |
 | Model transimpedance Rz, either amplifier | at least 100 MOhm | 60 GOhm | fast | extracted core | met |
 | Model inverting-input resistance ri | at most 55 kOhm | 40.7 kOhm | fast | extracted core | met |
 | Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.094 V | slow | extracted core | met |
 | Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
 | Rail tracking, d vfn/d vp | at least 0.99 | 0.9965 | fast | extracted core | met |
 | Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.89 V | fast | extracted core | met |
-| Q3 collector-emitter, start-up | at most 1.4 V | 1.282 V | slow | extracted core | met |
-| Q3 collector-emitter, faults | at most 1.4 V | 1.276 V | typ | extracted core | met |
-| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.83 V | slow | extracted core | met |
-| hv MOS gate-to-diffusion voltage, stress transient | at most 3.3 V | 3.09 V (3.03 V at 0 C) | fast, 70 C | extracted core | met |
-| hv MOS drain-source voltage, stress transient | at most 3.3 V | 3.14 V (3.12 V at 0 C) | fast, 70 C | extracted core | met |
-| hv MOS gate-to-diffusion voltage, DC operating point of both gain states | at most 3.3 V | 2.26 V (2.14 V at 0 C) | fast, 70 C | extracted core | met |
-| hv MOS drain-source voltage, DC operating point of both gain states | at most 3.3 V | 2.92 V (2.82 V at 0 C) | fast, 70 C | extracted core | met |
-| Recovery after faults | at most 10 mV | 0.35 mV | slow | extracted core | met |
+| Q3 collector-emitter, start-up | at most 1.4 V | 1.293 V | slow | extracted core and rld | met |
+| Q3 collector-emitter, faults | at most 1.4 V | 1.289 V | slow | extracted core and rld | met |
+| Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.83 V | slow | extracted core and rld | met |
+| hv MOS gate-to-diffusion voltage, stress transient | at most 3.3 V | 3.09 V (3.03 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| hv MOS drain-source voltage, stress transient | at most 3.3 V | 3.14 V (3.13 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| hv MOS gate-to-diffusion voltage, DC operating point of both gain states | at most 3.3 V | 2.26 V (2.14 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| hv MOS drain-source voltage, DC operating point of both gain states | at most 3.3 V | 2.92 V (2.82 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| Recovery after faults | at most 10 mV | 0.28 mV | slow | extracted core and rld | met |
 | Output-pair current, least | at least 0.25 uA | 0.348 uA | slow | extracted core | met |
-| Output-pair current, largest | at most 1.0 uA | 0.376 uA | fast | extracted core | met |
-| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.37 kHz, 3.06 kHz | slow, fast | extracted core | met |
+| Output-pair current, largest | at most 1.0 uA | 0.375 uA | fast | extracted core | met |
+| Right-leg loop crossover | 1.3 to 3.2 kHz | 1.36 kHz, 3.05 kHz | slow, fast | extracted core and rld | met |
 
-Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. A third fault, in the layout, is in the core's configuration: the gain net's stubs drawn without their Via2. The core's own configuration, `signoff run signoff/core.toml --release` on revision 39dea98, ends SIGNOFF PASS: DRC clean, LVS matching 312 devices and 11 ports, 12.3 pF of extracted wiring (37.0 pF before the redraw), the planted layout fault caught, a gain-4 bandwidth of 22.8 kHz at fast for the core alone on the extracted netlist (limit 20 kHz), and an area of 0.367 mm2 (row core_area, at most 0.40 mm2). The core is 939 x 391 um, where it was 1835 x 827 um (1.52 mm2). Amplifier B is the mirror image of amplifier A, device for device and wire for wire but for the nets that cross the axis, and the largest difference of extracted capacitance between twin nets is 2.2 fF, where it was 83 fF (doc/notes/layout.md, made by layout/twins.py). `make rules` finds no violation of LU.b or the wide-metal spacing rules, and each of the extracted netlist's 90 floating nets lies in one of the core's 90 poly resistor bodies; the extraction writes every resistor body as a net of its own, so a netlist without any Rfloat stays open in signoff/pending as a tool item. The crossings outside the locked corners (`make crossings`, doc/crossings.md) were run on revision bdae008: all 91 runs, every bench of the table at all 13 crossings, met every row. Over the stress transient the largest figures are 3.10 V gate (fast_wcs, 70 C) and 3.17 V drain to source (fs_cold_high and fs_hot_high, both at 0 C). At the DC points the largest are 2.32 V and 2.92 V. The least current-feedback margin is 54.9 deg (slow_bcs) and the least rail margin 55.4 deg (fast_hot_low). Q3 reaches 1.371 V collector to emitter over the faults at fs_cold_high, the thinnest margin of the crossings (limit 1.4 V).
+The drawn blocks and the macro each have a configuration of kind analog with one row of their own, each run with `--release` on revision cf38664 and each ending SIGNOFF PASS:
 
-![core layout](doc/plots/layout.png)
+| Configuration | DRC | LVS | Wiring (extracted) | Row | Worst figure | Layout fault |
+|---|---|---|---|---|---|---|
+| signoff/core.toml | clean | 312 devices, 11 ports | 12.5 pF | gain-4 bandwidth of the core alone, at least 20 kHz; area at most 0.40 mm2 | 22.8 kHz (fast); 0.367 mm2 | gain net's stubs without Via2, caught by LVS |
+| signoff/rld.toml | clean | 32 devices, 7 ports | 1.74 pF | right-leg loop crossover of the block alone, 1.3 to 3.2 kHz | 1.34 kHz (slow), 2.95 kHz (fast) | vref's stubs without Via2, caught by LVS |
+| signoff/bias.toml | clean | 66 devices, 8 ports | 3.52 pF | block currents against iref, at most 2 % | 0.25 % (fast) | ha's stubs without Via2, caught by LVS |
+| signoff/channel.toml | clean | 410 devices, 10 ports | 18.5 pF | whole-channel gain error at gain 4, 10 Hz, at typ, within ±1 % | -0.026 % | none listed |
+
+The macro's LEF abstract passes signoff's lef check in the channel's configuration.
+
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. Each drawn block's configuration holds one layout fault, a patch to a copy of its layout script (the table above), and each was caught by LVS. Amplifier B is the mirror image of amplifier A, device for device and wire for wire but for the nets that cross the axis, and the largest difference of extracted capacitance between twin nets is 2.2 fF (doc/notes/layout.md, made by layout/twins.py). `make rules` finds no violation of LU.b or the wide-metal spacing rules in any drawing, and every floating net of the four extracted netlists lies in a poly resistor body of its own (90 in the core, 10 in the right-leg drive, 35 in the bias network, 135 in the macro); the extraction writes every resistor body as a net of its own, so a netlist without any Rfloat stays open in signoff/pending as a tool item. The crossings outside the locked corners (`make crossings`, doc/crossings.md) were run on revision bdae008, before the right-leg drive was drawn: all 91 runs, every bench of the table at all 13 crossings, met every row.
+
+The channel macro, with the core on top, the bias network under it and the right-leg drive at the bottom (951.0 x 634.5 um; doc/datasheet.md, section Layout):
+
+![channel macro](doc/plots/macro.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. `signoff run signoff/turmic.toml --release` on revision bdae008 ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and `signoff run signoff/core.toml --release` on revision 39dea98 ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` (bdae008 changes only the CMRR and channel benches, which the core's configuration does not run). The first release run of the redrawn core, on 39dea98, ended SIGNOFF FAIL: three CMRR mismatch samples at fast and the whole-channel bench at fast lost their operating points, and the fallback gave 49.5 to 58.7 dB (design note on the operating point, eighth occurrence). Both benches now use KLU, the CMRR bench with the transient fallback turned off, and every operating point of the release run on bdae008 converged without the fallback. Without the release bars, `.ci/run` on a clean clone of revision fb8971d beside a copy of shared, with an empty HOME, ends `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 35 rows of the channel met at the three corners, both circuit faults and the layout fault caught, `make rules` passing (all 90 floating nets in resistor bodies) and 183 tests passing, in 22 minutes on 8 cores.
+`signoff run --release` applies the release bars, under which nothing may be open. On revision cf38664, `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every operating point converging without ngspice's transient fallback, and `--release` runs of the four drawn configurations end `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS rld: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS bias: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS channel: 6 passed; not applicable: rebuilt, goals, faults`.
 
 ## Use
 
@@ -96,7 +109,7 @@ Build the Verilog-A model and run its agreement bench at one corner (the model's
 
     make model CORNER=typ && make record
 
-Run the tests of the measurement code, the layout rule script and the twin-net script:
+Run the tests of the measurement code, the loop-gain bench's loop breaking, the layout rule script and the twin-net script:
 
     python3 -m pip install -r requirements.txt && make test
 
@@ -111,7 +124,7 @@ Run the tests of the measurement code, the layout rule script and the twin-net s
 | layout | one layout script for each drawn block (core, rld, bias) and for the channel macro, the drawing module they share (kit, device blocks, placement tables, straight wires by net), the extraction step, the LEF abstract writer, the plot, the layout rule script and the twin-net capacitance script |
 | model | the Verilog-A model of one amplifier and the channel model around it |
 | measure | Python measurements on ngspice raw files: bandwidth, CMRR, noise integration, phase margin, device stress over a transient and at the operating points of both gain states, the model's parameters and the record |
-| tests | tests of the measurements and of the rule script, with their inputs in tests/cases and the planted faults in tests/faults |
+| tests | tests of the measurements, of the loop-gain bench's loop breaking, of the rule script and of the twin-net script, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the sign-off configurations (the channel's rows, the core, the right-leg drive, the bias network and the channel macro), the locked limits and the pending list |
 | crossings | the configuration of the runs outside the locked corners |
 | scripts | the plot script of `make sim`, the record script of `make record` and the crossings script |

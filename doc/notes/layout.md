@@ -151,22 +151,35 @@ The extraction sees no selft, so the npn13G2 of signoff's netlist carry the kit'
 
 ## Verification
 
-`make layout` writes `build/layout/core.gds`, renders the plot below and runs the core's own configuration, signoff/core.toml (DRC, LVS, capacitance extraction, the gain-4 bandwidth row at the three corners on the extracted netlist, the area row and the layout fault). The testbench benches/core_bandwidth.sp feeds the bias pins from current sources with 1 GOhm of source resistance and loads each output with 10 pF and the four rhigh segments of a right-leg averaging leg.
+`make layout` draws the three blocks and the macro, extracts all four, writes the macro's abstract, renders the plots of the core and the macro, and runs the sign-off of each drawing: signoff/core.toml, signoff/rld.toml, signoff/bias.toml and signoff/channel.toml (DRC, LVS, capacitance extraction, the drawing's own row at the three corners on its extracted netlist, and its layout fault; for the macro, the lef check and the whole-channel gain at typ). The core's testbench, benches/core_bandwidth.sp, feeds the bias pins from current sources with 1 GOhm of source resistance and loads each output with 10 pF and the four rhigh segments of a right-leg averaging leg. The right-leg drive's testbench, benches/rld_block.sp, drives outp and outn from the body through 1 kOhm each, so the loop closes through the right-leg path and the body, and reads both the loop's crossover and the integrator's unity-gain frequency. The bias network's testbench, benches/bias.sp, loads each output with a copy of its next stage's input and ramps the supply and iref together. The macro's testbench, benches/channel_gain.sp, runs the whole extracted channel at gain 4 through the electrode models with the right-leg loop closed.
 
-| Check | Result |
-|---|---|
-| size | 939.0 x 391.3 um, 0.367 mm2 (row core_area, at most 0.40 mm2) |
-| DRC (kit deck, density and antennas aside) | no violation |
-| LVS | 312 devices and 11 ports match |
-| extracted wiring capacitance | 12.3 pF in all (36.1 pF before) |
-| gain-4 bandwidth of the core alone, extracted | 22.8 kHz at fast, 23.9 kHz at most |
-| layout fault (the gain net's stubs without Via2) | caught by LVS |
-| LU.b and wide-metal spacing (layout/rules.py) | no violation |
-| floating nets of the extracted netlist (layout/rules.py) | 90, every one a resistor body |
+| Check | core | right-leg drive | bias network | channel macro |
+|---|---|---|---|---|
+| size (um) | 939.0 x 391.3 | 782.2 x 116.8 | 581.6 x 96.8 | 951.0 x 634.5 |
+| DRC (kit deck, density and antennas aside) | no violation | no violation | no violation | no violation |
+| LVS | 312 devices, 11 ports | 32 devices, 7 ports | 66 devices, 8 ports | 410 devices, 10 ports |
+| extracted wiring capacitance | 12.5 pF | 1.74 pF | 3.52 pF | 18.5 pF |
+| own row | gain-4 bandwidth 22.8 kHz at fast (at least 20 kHz); area 0.367 mm2 (at most 0.40) | loop crossover 1.34 kHz at slow, 1.91 kHz at typ, 2.95 kHz at fast (1.3 to 3.2 kHz) | block current error 0.25 % at fast (at most 2 %) | gain error -0.026 % at typ (±1 %) |
+| layout fault | gain net's stubs without Via2, caught by LVS | vref's stubs without Via2, caught by LVS | ha's stubs without Via2, caught by LVS | none |
+| abstract | | | | passes the lef check |
+| LU.b and wide-metal spacing (layout/rules.py) | no violation | no violation | no violation | no violation |
+| floating nets of the extracted netlist (layout/rules.py) | 90, each a resistor body | 10, each a resistor body | 35, each a resistor body | 135, each a resistor body |
 
-These figures come from `signoff run signoff/core.toml --release` and `make rules` on revision 39dea98.
+These figures come from `signoff run signoff/CELL.toml --release` for each of the four configurations on revision cf38664, and from `make rules` on revision 35644f1, whose drawings are identical to those of cf38664. The core's wiring rose from 12.3 to 12.5 pF with the Metal4 columns that bring its ports to its bottom edge.
 
 ![core layout](../plots/layout.png)
+
+## Failure: the right-leg drive's first row
+
+The right-leg drive's first row was the unity-gain frequency of the integrator alone, from the mean of outp and outn to rld, held to the loop's window of 1.3 to 3.2 kHz. It missed at fast: 3274 Hz on the extracted block and 3287 Hz on the schematic. That figure is not the loop's crossover: the 100 kOhm protection resistor and the right-leg electrode against the 200 pF body lower the loop's crossover at fast to 2952 Hz on the same run. Integrator MIMs 4.5 % larger (73.4 um squares) met the first row in a scratch copy (3137 Hz at fast, 1328 Hz at slow), but the loop's crossover at slow, 1340 Hz on the same bench, scales with that capacitance and would have come to about 1280 Hz, under the window. The row is now the loop's crossover through the right-leg path and the body, with the core's common-mode path a unity copy of the body, which is the quantity that the architecture's window bounds; the integrator's unity-gain frequency is still printed.
+
+## Failure: a port exit refused on a one-pin track
+
+The first drawing of the right-leg drive stopped with "no room for outp to leave at the top edge". A port's exit column must stand over its track, and a track with one pin has both ends at that pin; the candidate place was snapped to the drawing grid and then compared with the track's ends with no tolerance, so the pin's own place was refused by a rounding error. The comparison now allows 1e-6 um.
+
+## Failure: a bias net's name read two ways
+
+A wider draft of the bias network failed `make rules` with three floating nets in no body of their own, although every floating net was a resistor body. signoff names a floating net after a point of it, and a name whose coordinates are whole microns, such as net_149_38_41, reads as (149.38, 41) or as (149, 38.41); the script took a net whose readings fell in two bodies as a violation. It now gives each net one body that one of its readings lies in, by a matching over all floating nets, and a net that no free body can take still fails.
 
 ## Failure: a net without a column
 The first mirrored drawing failed LVS: the M2 and M2s quads' middle node (m2x) of each amplifier was open between the two rows of the quad. The router places a column for a net of A together with its twin's, and skips the twin when it comes to it, judging which of the two lies further left by the sum of their pins' x. The quad's pins are exactly symmetric, so both sums were zero to within rounding, and each net was taken as the one to skip. The comparison now rounds the sum and breaks a tie by name.
