@@ -32,10 +32,10 @@ def abstract(path, name):
         raise SystemExit(f"abstract: {name} does not start at the origin ({box.left}, {box.bottom})")
 
     pins, obstructions = {}, []
-    for metal, number_ in METALS:
-        drawn = db.Region(cell.begin_shapes_rec(layout.layer(number_, 0))).merged()
-        pin_shapes = db.Region(cell.begin_shapes_rec(layout.layer(number_, PIN))).merged()
-        for shape in cell.shapes(layout.layer(number_, PIN)).each():
+    for metal, layer_number in METALS:
+        drawn = db.Region(cell.begin_shapes_rec(layout.layer(layer_number, 0))).merged()
+        pin_shapes = db.Region(cell.begin_shapes_rec(layout.layer(layer_number, PIN))).merged()
+        for shape in cell.shapes(layout.layer(layer_number, PIN)).each():
             if not shape.is_text():
                 continue
             point = db.Point(shape.text.x, shape.text.y)

@@ -17,8 +17,6 @@ import common  # noqa: E402
 from common import db, snap, PITCH, PAD, STUB, TRACK  # noqa: E402
 
 BLOCKS = ("core", "bias", "rld")
-TWINS = {"inp": "inn", "outp": "outn", "iba": "ibb", "i2a": "i2b"}
-TWINS.update({value: key for key, value in TWINS.items()})
 
 # slots of each channel from the top down; nets in one slot share it end to end.
 # Ports that drop from the block above take the upper slots and ports that rise from
@@ -35,10 +33,6 @@ STRAP = 3.0          # supply straps and columns, width
 BLOCK_GAP = 2.0      # from a block's edge to the nearest track
 SIDE_MARGIN = 6.0    # from the widest block to the macro's edge
 BAND = 2.0           # pin band along each side, clear of all other Metal3
-
-
-def twin(net):
-    return TWINS.get(net, net)
 
 
 def block_ports(layout, cell):
@@ -65,10 +59,8 @@ def strip_labels(layout, cell):
 
 class Macro:
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("channel")
-        self.drops = []   # (net, x, y1, y2) of every Metal4 segment, for the clearance check
+        self.layout, self.top = common.start("channel")
+        self.drops = []   # (net, x, low, high, width) of every Metal4 segment, for the check
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))

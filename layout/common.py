@@ -1,12 +1,13 @@
 """Drawing shared by Turmic's blocks on SG13G2.
 
 Loads the kit's PCell library, reads a block's schematic, draws one block per device
-from the kit's PCells, and routes rows of blocks with straight wires listed by net:
-an M2 stub from each pin up to its net's M3 track in the channel above the row, and an
-M4 column for a net that has tracks in more than one channel. Nothing crosses on one
-layer, so no router is needed. A block that is drawn as two mirror halves passes its
-twin mapping, and the router gives twin nets the same slots, so that one half's wiring
-is the mirror image of the other's.
+from the kit's PCells, places them in rows from a block's placement table, and routes
+the rows with straight wires listed by net: an M2 stub from each pin up to its net's M3
+track in the channel above the row, an M4 column for a net that has tracks in more than
+one channel, and an M4 column from a port's track out to the block's edge. Nothing
+crosses on one layer, so no router is needed. A block that is drawn as two mirror halves
+passes its twin mapping, and the router gives twin nets the same slots, so that one
+half's wiring is the mirror image of the other's.
 """
 import atexit
 import math
