@@ -193,3 +193,6 @@ The first drawing of the weak-inversion sources that feed the output followers (
 
 ## Failure: two layout builds at once
 The first clean-clone CI run with two circuit faults failed the faults check: one fault's build stopped while loading the kit's PCell library, with `FileNotFoundError: /tmp/ntap1_code_pre.py`. The sign-off builds the fault copies at the same time, and the kit's library writes each preprocessed PCell module under a fixed name in the temp folder and deletes it after loading, so one build deleted the other's file. layout/core.py now gives the library a temp folder of its own for each build, removed at exit. Three builds started together in scratch copies then all finished.
+
+## Failure: fault patches that no longer applied
+After routing, writing and the size line moved into the shared module (revision 35644f1), a clean-clone CI run of revision 045e242 ended SIGNOFF FAIL for the right-leg drive and the bias network: the faults check could not apply either layout fault, since each patch's context was the block script's old routing lines. The sign-off runs each configuration's faults, so a change to a block script must be followed by its own configuration's run. Both patches now replace the shared routine's call with the same routing followed by the slip, and each is caught by LVS (`signoff run signoff/rld.toml` and `signoff run signoff/bias.toml` on revision 517a1e8).
