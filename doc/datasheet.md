@@ -52,7 +52,7 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors 
 | Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 60 GOhm | fast |
 | Inverting-input resistance ri | model parameter | at most 55 kOhm | 40.7 kOhm | fast |
 
-All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.13 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.92 V). At the 13 crossings of doc/crossings.md (revision bdae008, before the right-leg drive was drawn) the largest figures are 3.17 V over the transient and 2.92 V at the DC points.
+All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.13 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.92 V). At the 13 crossings of doc/crossings.md (revision cf38664) the largest figures are 3.20 V over the transient (fs at 3.6 V and 0 C) and 2.92 V at the DC points.
 
 ## Typical curves
 

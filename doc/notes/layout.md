@@ -105,7 +105,7 @@ The largest difference left is 2.2 fF, on vfn, whose crossing pieces see mirrore
 
 The right-leg drive is 782.2 x 116.8 um (0.091 mm2), in two rows. The eight rhigh legs of the averaging network (0.5 x 771 um each) set its width. They lie in a stack of ten lines, legs from outp alternating with legs from outn (rp1, rn1, rp2, rn2 and so on) between a dummy leg at each end. Every second leg of a string is drawn end for end, so each joint of a string is a short track at one end of the stack; the joints' capacitance fell from about 175 fF to 3 to 7 fF with it. The kit's LVS lets a resistor's ends swap.
 
-The devices share the row above the legs. The input pair (xm1, xm2) and its mirror (xm3, xm4) are each drawn as two units in common centroid about the block's axis, m1 m2 | m2 m1 and m3 m4 | m4 m3, with a dummy at each end of each group. The two integrator MIMs (xci1, xci2) stand side by side at the left end with the class-AB control, and the bias reference, the precharge MIM, the output stage and the Miller MIM at the right end. Every port leaves at the top edge.
+The devices share the row above the legs. The input pair (xm1, xm2) and its mirror (xm3, xm4) are each drawn as two units in common centroid about the block's axis, m2 m1 | m1 m2 and m4 m3 | m3 m4 from left to right, with a dummy at each end of each group. The two integrator MIMs (xci1, xci2) stand side by side at the left end with the class-AB control, and the bias reference, the precharge MIM, the output stage and the Miller MIM at the right end. Every port leaves at the top edge.
 
 The virtual ground inv has pins on both sides of the axis, so it gets a mirrored pair of columns, and its track in the channel above the legs runs the whole width (about 270 fF), which is small beside the 15.5 pF of the integrator.
 
@@ -116,7 +116,7 @@ The bias network is 581.6 x 96.8 um (0.056 mm2), mirror-symmetric about the axis
 | Row | Devices |
 |---|---|
 | 0 | the replica npn13G2 (xqr) on the axis with its M2 copy (xmr2, xmr2s, four units each) on both sides, then the n reference in mirrored halves and the output devices whose gates sit at vss (xmoah, xmo2ah, xmorh, xmoqh and their twins) |
-| 1 | on the axis, the unmirrored resistors in seven lines of two and the precharge MIM; on each side, a stack of the A and B branches' degeneration units |
+| 1 | on the axis, the unmirrored resistors in seven lines and the precharge MIM; on each side, a stack of the A and B branches' degeneration units |
 | 2 | every mirror of the p side in one common-centroid row, each unit with its cascode unit on top in one NWell |
 
 In row 2, the block-current outputs (xmoa, xmob, xmor, xmoq) sit around the axis with their reference xmpr, and the M2 replica outputs (xmo2a, xmo2b) outside them with their reference xmr2p. Every output and its reference are split into 2.5 um units (xmoq into two 1.25 um units) whose centroids all lie on the axis. The degeneration of each branch is split into equal series units in the schematic (xroa into two 55 um units, xro2a into eight), and the A and B units form a checkerboard across the two side stacks: each branch has half its units on each side, with the same centroid, and its string crosses the axis once. The 440 um resistors are drawn as four 110 um units in series to fit the width. At typ, these splits move iba by -0.06 % and i2a by -0.10 % on the schematic.
