@@ -46,8 +46,8 @@ The plan was reviewed before design work, by reading and hand calculation, again
    * - DR6
      - The locked configuration runs no DRC or LVS on the drawn core.
      - serious
-     - A configuration of kind analog for the core once it is drawn.
-     - ``signoff/core.toml`` runs DRC, LVS and capacitance extraction of the drawn core at the three corners, with the core's own gain-4 bandwidth row and a planted layout fault.
+     - A configuration of kind analog for the core once it is drawn, and for each block and the channel macro drawn after it.
+     - ``signoff/core.toml`` runs DRC, LVS and capacitance extraction of the drawn core at the three corners, with the core's own gain-4 bandwidth row and a planted layout fault; ``signoff/rld.toml`` and ``signoff/bias.toml`` do the same for the right-leg drive (its loop crossover) and the bias network (its block currents), each with a planted layout fault, and ``signoff/channel.toml`` for the whole macro, with the lef check of its abstract and the whole-channel gain at typ.
      - covered
    * - DR7
      - Gate-source or drain-source voltage above 3.3 V at a 3.6 V supply.
