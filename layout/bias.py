@@ -101,18 +101,9 @@ class Blocks(common.Blocks):
         if isinstance(token, list) or "+" not in token:
             return super().expand(token)
         names, _, count = token.partition("/")
-        units = int(count)
-        parts = []
-        for name in names.split("+"):
-            device = self.devices[name]
-            self.named.add(name)
-            placed = self.units.setdefault(name, [])
-            placed.append(units)
-            part = common.device_block(self.layout, self.cell_name(f"{name}_{len(placed)}"),
-                                       device, units).finish()
-            parts.append(part)
-        lower, upper = parts
-        cell = self.cell_name(f"{names.replace('+', '_')}_{len(placed)}")
+        mirror, cascode = names.split("+")
+        lower, upper = self.unit(mirror, int(count)), self.unit(cascode, int(count))
+        cell = self.cell_name(f"{mirror}_{cascode}_{len(self.units[cascode])}")
         return [stacked(self.layout, cell, lower, upper).finish()]
 
 

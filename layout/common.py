@@ -387,13 +387,15 @@ class Blocks:
         units = int(count or 1)
         if device["model"] == "cap_cmim":
             units = capacitor_units(device)
+        return [self.unit(name, units) for _ in range(units if not count else 1)]
+
+    def unit(self, name, units):
+        """One of the units of a device, counted toward its total."""
+        self.named.add(name)
         placed = self.units.setdefault(name, [])
-        blocks = []
-        for _ in range(units if not count else 1):
-            placed.append(units)
-            cell = self.cell_name(f"{name}_{len(placed)}")
-            blocks.append(device_block(self.layout, cell, device, units).finish())
-        return blocks
+        placed.append(units)
+        cell = self.cell_name(f"{name}_{len(placed)}")
+        return device_block(self.layout, cell, self.devices[name], units).finish()
 
     def stack(self, lines):
         prefix = self.cell_name(lines[0][0].lstrip("~").partition(".")[0])
