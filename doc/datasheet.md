@@ -124,7 +124,7 @@ The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the
 
 ## Layout
 
-The channel is delivered as one macro, `channel`, drawn on IHP SG13G2 with Metal1 to TopMetal1. It is 951.0 x 634.5 um (0.603 mm2). The core lies on top, the bias network under it and the right-leg drive at the bottom, all three centred on the core's axis, with a routing channel between each pair. Amplifier B is the mirror image of amplifier A about that axis, and the bias network feeds both from mirrored outputs.
+The channel is delivered as one macro, `channel`, drawn on IHP SG13G2 with Metal1 to TopMetal1. It is 951.0 x 634.5 um (0.603 mm2). The sizes, device counts and pins of this section come from the release runs of the four drawn configurations on revision cf38664 (`signoff run signoff/CELL.toml --release`). The core lies on top, the bias network under it and the right-leg drive at the bottom, all three centred on the core's axis, with a routing channel between each pair. Amplifier B is the mirror image of amplifier A about that axis, and the bias network feeds both from mirrored outputs.
 
 ![channel macro](plots/macro.png)
 
@@ -143,7 +143,7 @@ Every pin lies on Metal3 in a 2 um band at the macro's left or right edge. The a
 | inn, outn, vref, rld | right | Metal3 | 0.4 um |
 | vdd, vss | left and right, two of each per edge | Metal3 | 3 um |
 
-inp and inn reach the core along mirrored paths, and so do outp and outn between the core and the routing channel. The supply straps run across both routing channels and are joined by Metal4 columns at each side. The channel draws about 20 uA, far below what a 0.4 um track carries.
+inp and inn reach the core along mirrored paths, and so do outp and outn between the core and the routing channel. The supply straps run across both routing channels and are joined by Metal4 columns at each side. The channel draws 19.4 uA at typ (release run), far below what a 0.4 um track carries.
 
 ## Application circuit
 

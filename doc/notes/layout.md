@@ -133,7 +133,7 @@ The macro is 951.0 x 634.5 um (0.603 mm2): the core on top, the bias network und
 | inn, outn, vref, rld | right | Metal3 | electrode input B, output of B, right-leg reference, right-leg drive |
 | vdd, vss | both, in both channels | Metal3, 3 um straps | supply |
 
-inp and inn reach the core along mirrored paths: the same slot of the upper channel from mirrored ports of the core to mirrored edges. The supply runs as 3 um Metal3 straps across both channels, joined by 3 um Metal4 columns at each side. The channel draws about 19 uA, so a strap carries far below a milliampere.
+inp and inn reach the core along mirrored paths: the same slot of the upper channel from mirrored ports of the core to mirrored edges. The supply runs as 3 um Metal3 straps across both channels, joined by 3 um Metal4 columns at each side. The channel draws 19.4 uA at typ (release run of revision cf38664), so a strap carries far below a milliampere.
 
 ## Abstract
 
