@@ -110,8 +110,8 @@ xcpoa oar vss cap_cmim w=18u l=18u
 xcpoc ocr vdd cap_cmim w=18u l=18u
 
 * diamond buffer
-xmb1 b1 vi b1x vfp sg13_hv_pmos w=20u l=20u       ; m1 bias, mirrors the vfp sense device
-xmb1s b1x vi vfp vfp sg13_hv_pmos w=20u l=20u      ; stacked, 800 um2 at the sense density for flicker noise
+xmb1 b1 vi b1x vfp sg13_hv_pmos w=28u l=20u       ; m1 bias, 1.4x the vfp sense device: iq 1.2x, so ri ~ n vt / ((1 + n) iq) holds the gain-4 bandwidth hot
+xmb1s b1x vi vfp vfp sg13_hv_pmos w=28u l=20u      ; stacked, 1120 um2, above the sense device's area for flicker noise
 xm1 vfn vi b1 b1 sg13_hv_pmos w=56u l=14u ng=4    ; 784 um2 for flicker noise, W/L 4 keeps IQ at slow
 xq3a vfp b1 vn vss npn13G2 selft=0                ; four instances for independent mismatch
 xq3b vfp b1 vn vss npn13G2 selft=0                ; selft off: uW dissipation heats by mK
