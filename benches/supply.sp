@@ -14,6 +14,10 @@ xpatient inp inn rld body patient
 
 .nodeset v(body)=1.45 v(rld)=1.45 v(outp)=1.5 v(outn)=1.5 v(xdut.xcore.vna)=1.5 v(xdut.xcore.vnb)=1.5
 
+* KLU, where the default solver lost this operating point at typ and the transient
+* fallback left it unsettled (note on operating-point convergence)
+.options klu
+
 .control
 set num_threads=1
 save i(vdd)
