@@ -1,7 +1,7 @@
 Design review of the Turmic channel
 ===================================
 
-The plan was reviewed before design work, by reading and hand calculation, against the specification and the kit's models. The first table lists each finding (DR1 to DR15), with its failing case and severity. It also gives the fix that is now in the circuit and the bench, row or run that covers the finding. A later case about the start-up row is listed as SR1. Rows named here are rows of ``signoff/turmic.toml``, and figures come from ``signoff run signoff/turmic.toml`` with the drawn core extracted (see the README for the run). Findings that no bench covers yet are on ``signoff/pending`` with their reason.
+The plan was reviewed before design work, by reading and hand calculation, against the specification and the kit's models. The first table lists each finding (DR1 to DR15), with its failing case and severity. It also gives the fix that is now in the circuit and the bench, row or run that covers the finding. A later case about the start-up row is listed as SR1, and one about the bandwidth at 70 C as BW1. Rows named here are rows of ``signoff/turmic.toml``, and figures come from ``signoff run signoff/turmic.toml`` with the drawn core extracted (see the README for the run). Findings that no bench covers yet are on ``signoff/pending`` with their reason.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,12 @@ The plan was reviewed before design work, by reading and hand calculation, again
      - serious
      - The final values come from a separate operating point at full supply, which must itself be a working point (body 1.25 to 1.75 V, outputs 1.08 to 1.92 V). Every trace must stay within 10 mV of it to the end of a 5 ms run, and a run that never settles reports 5000 us. The latch found on the way was fixed in the circuit.
      - Row ``startup`` at the three corners.
+     - covered
+   * - BW1
+     - Slow passives at 70 C: gain-4 bandwidth 18.93 kHz, since ri grows with temperature.
+     - moderate
+     - M1's bias source 1.4 times the sense device, IQ 1.2 times.
+     - Rows ``bandwidth_gain2_crossings`` and ``bandwidth_gain4_crossings``: 21.25 kHz at worst.
      - covered
 
 Review of the first cut

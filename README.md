@@ -21,61 +21,61 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision cf38664, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 35 rows met. Later revisions change no cell, bench behaviour or drawing (documents, the plots, a shared routine of the layout scripts and of the loop-gain bench, after which the drawings are identical in KLayout's layout diff and the loop-break tests pass, and the two block faults' patches, redone to apply to the scripts as they now route), and CI repeats the whole sign-off on each. All three blocks are drawn: the core (both amplifiers and the gain network), the right-leg drive and the bias network. The benches simulate the extracted netlists of the core and the right-leg drive (capacitance extraction of `build/layout/core.gds` and `build/layout/rld.gds`) and the bias network's schematic, because with the bias network's extracted netlist ngspice lost the operating points of several benches (signoff/pending, bias_extracted; the operating-point note, ninth occurrence). The extracted bias network is simulated by its own configuration and by the macro's gain row, below. The Source column names the netlists of each row: "extracted core and rld" for the benches of the whole channel, and "extracted core" for those that hold only the core and the bias network (the model, rails and output-sweep benches). Against the release run on revision bdae008, where the right-leg drive was a schematic with estimated wire loads, the worst CMRR sample moved from 90.03 to 89.83 dB (slow, sample 25), the offset's 3 sigma at fast from -5.20 to -5.29 mV, and the start-up time at slow from 405 to 412 us; every other figure moved by less than 1 %.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 86b08da, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 37 rows met. The two bandwidth rows at each end of the supply and temperature ranges run the bandwidth bench at 0 and 70 C and at 3.0 and 3.6 V with each corner's transistors and passives, and the bandwidth rows below give the worst of those twelve runs. All three blocks are drawn: the core (both amplifiers and the gain network), the right-leg drive and the bias network. The benches simulate the extracted netlists of the core and the right-leg drive (capacitance extraction of `build/layout/core.gds` and `build/layout/rld.gds`) and the bias network's schematic, because with the bias network's extracted netlist ngspice lost the operating points of several benches (signoff/pending, bias_extracted; the operating-point note, ninth occurrence). The extracted bias network is simulated by its own configuration and by the macro's gain row, below. The Source column names the netlists of each row: "extracted core and rld" for the benches of the whole channel, and "extracted core" for those that hold only the core and the bias network (the model, rails and output-sweep benches). M1's bias source in each amplifier is 1.4 times the vfp sense device, which raises the output-pair current 1.2 times and holds the gain-4 bandwidth on the slow corner's passives at 70 C (design notes, bandwidth over temperature; the note on the bandwidth at 70 C). Against the release run of revision cf38664, before that change, the gain-4 bandwidth at slow moved from 21.67 to 23.95 kHz (18.93 to 21.25 kHz at 70 C), ri at fast from 40.7 to 33.2 kOhm, the output-pair current from between 0.348 and 0.375 uA to between 0.427 and 0.460 uA, the worst CMRR sample from 89.83 to 92.91 dB, the bandwidth ratio at fast from 0.590 to 0.640, the noise at fast from 5.07 to 4.93 uVrms, the offset's 3 sigma at fast from -5.29 to -5.72 mV, the current-feedback margin at fast from 56.5 to 53.5 deg, the rail margin at fast from 55.4 to 56.1 deg and the supply current from 19.4 to 19.9 uA.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Supply current | at most 30 uA | 19.4 uA | typ | extracted core and rld | met |
-| CMRR, 50 Hz, gain 4 | at least 80 dB | 139.0 dB | typ | extracted core and rld | met |
-| CMRR, mismatch run | at least 80 dB | 89.83 dB | slow, sample 25 | extracted core and rld, 30 samples per corner | met |
-| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 5.07 uVrms | fast | extracted core and rld | met |
-| Bandwidth, gain 2 | at least 20 kHz | 32.0 kHz | slow | extracted core and rld | met |
-| Bandwidth, gain 4 | at least 20 kHz | 21.67 kHz | slow | extracted core and rld | met |
-| Right-leg loop phase margin | at least 50 deg | 61.5 deg | fast | extracted core and rld | met |
-| Offset, 3 sigma, gain 4 | ±9 mV | -5.29 mV (mean - 3 sigma) | fast, 30 samples | extracted core and rld | met |
-| Offset linearity, gain 2 | at most 1 % | 0.00035 % | slow | extracted core and rld | met |
-| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.156 dB | fast | model against extracted core | met |
-| Main function, typical | ±1 % | -0.026 % | typ | extracted core and rld | met |
-| Main function, every corner | ±2 % | -0.034 % | slow | extracted core and rld | met |
-| Current-feedback loop phase margin | at least 45 deg | 56.5 deg | fast | extracted core and rld | met |
-| Rail loop phase margin | at least 45 deg | 55.4 deg | fast | extracted core and rld | met |
+| Supply current | at most 30 uA | 19.9 uA | typ | extracted core and rld | met |
+| CMRR, 50 Hz, gain 4 | at least 80 dB | 139.4 dB | typ | extracted core and rld | met |
+| CMRR, mismatch run | at least 80 dB | 92.91 dB | slow, sample 25 | extracted core and rld, 30 samples per corner | met |
+| Noise, 0.5 to 150 Hz, gain 4 | at most 8 uVrms | 4.93 uVrms | fast | extracted core and rld | met |
+| Bandwidth, gain 2, 0 to 70 C, 3.0 to 3.6 V | at least 20 kHz | 31.2 kHz (33.7 kHz at the slow corner) | slow, 70 C, 3.0 V | extracted core and rld | met |
+| Bandwidth, gain 4, 0 to 70 C, 3.0 to 3.6 V | at least 20 kHz | 21.25 kHz (23.95 kHz at the slow corner) | slow, 70 C, 3.0 V | extracted core and rld | met |
+| Right-leg loop phase margin | at least 50 deg | 61.7 deg | fast | extracted core and rld | met |
+| Offset, 3 sigma, gain 4 | ±9 mV | -5.72 mV (mean - 3 sigma) | fast, 30 samples | extracted core and rld | met |
+| Offset linearity, gain 2 | at most 1 % | 0.00016 % | slow | extracted core and rld | met |
+| Verilog-A model agreement, 1 Hz to 20 kHz, gain 4 | at most 0.5 dB | 0.196 dB | fast | model against extracted core | met |
+| Main function, typical | ±1 % | -0.028 % | typ | extracted core and rld | met |
+| Main function, every corner | ±2 % | -0.036 % | slow | extracted core and rld | met |
+| Current-feedback loop phase margin | at least 45 deg | 53.5 deg | fast | extracted core and rld | met |
+| Rail loop phase margin | at least 45 deg | 56.1 deg | fast | extracted core and rld | met |
 | Right-leg OTA phase margin | at least 45 deg | 77.5 deg | slow | extracted core and rld | met |
-| Start-up | at most 1000 us | 412 us | slow | extracted core and rld | met |
-| CMRR stretch, mismatch run | at least 95 dB | 89.83 dB | slow, sample 25 | extracted core and rld | missed, gates nothing |
-| Bandwidth match stretch | 0.9 to 1.1 | 0.590 | fast | extracted core and rld | missed, gates nothing |
+| Start-up | at most 1000 us | 414 us | slow | extracted core and rld | met |
+| CMRR stretch, mismatch run | at least 95 dB | 92.91 dB | slow, sample 25 | extracted core and rld | missed, gates nothing |
+| Bandwidth match stretch | 0.9 to 1.1 | 0.640 | fast | extracted core and rld | missed, gates nothing |
 
 The project adds its own rows from the design reviews, each at the three corners but the drawing's CMRR row, which is judged at typ. The four rating rows run at 0 C and at 70 C at each corner, in place of the corner's own temperature, so that the 3.6 V supply is judged cold as well as hot:
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Current-feedback loop margin | at least 50 deg | 56.5 deg | fast | extracted core and rld | met |
-| CMRR of the nominal extracted core, 50 Hz, gain 4 (typical corner only: it judges the drawing) | at least 120 dB | 139.0 dB | typ | extracted core and rld | met |
-| Model transimpedance Rz, either amplifier | at least 100 MOhm | 60 GOhm | fast | extracted core | met |
-| Model inverting-input resistance ri | at most 55 kOhm | 40.7 kOhm | fast | extracted core | met |
-| Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.094 V | slow | extracted core | met |
-| Rail tracking, d vfp/d vp | at least 0.99 | 0.9995 | fast | extracted core | met |
-| Rail tracking, d vfn/d vp | at least 0.99 | 0.9965 | fast | extracted core | met |
-| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.89 V | fast | extracted core | met |
-| Q3 collector-emitter, start-up | at most 1.4 V | 1.293 V | slow | extracted core and rld | met |
-| Q3 collector-emitter, faults | at most 1.4 V | 1.289 V | slow | extracted core and rld | met |
+| Current-feedback loop margin | at least 50 deg | 53.5 deg | fast | extracted core and rld | met |
+| CMRR of the nominal extracted core, 50 Hz, gain 4 (typical corner only: it judges the drawing) | at least 120 dB | 139.4 dB | typ | extracted core and rld | met |
+| Model transimpedance Rz, either amplifier | at least 100 MOhm | 57 GOhm | fast | extracted core | met |
+| Model inverting-input resistance ri | at most 55 kOhm | 33.2 kOhm | fast | extracted core | met |
+| Output-follower source margin, outputs 1.08 to 1.92 V | at least 0.05 V | 0.093 V | slow | extracted core | met |
+| Rail tracking, d vfp/d vp | at least 0.99 | 0.9996 | fast | extracted core | met |
+| Rail tracking, d vfn/d vp | at least 0.99 | 0.9968 | fast | extracted core | met |
+| Q3 collector-emitter, input 0 V to vdd | at most 1.4 V | 0.84 V | fast | extracted core | met |
+| Q3 collector-emitter, start-up | at most 1.4 V | 1.282 V | slow | extracted core and rld | met |
+| Q3 collector-emitter, faults | at most 1.4 V | 1.274 V | slow | extracted core and rld | met |
 | Q3 and clamp emitter-base reverse, faults | at most 1.0 V | 0.83 V | slow | extracted core and rld | met |
 | hv MOS gate-to-diffusion voltage, stress transient | at most 3.3 V | 3.09 V (3.03 V at 0 C) | fast, 70 C | extracted core and rld | met |
-| hv MOS drain-source voltage, stress transient | at most 3.3 V | 3.14 V (3.13 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| hv MOS drain-source voltage, stress transient | at most 3.3 V | 3.14 V (3.12 V at 0 C) | fast, 70 C | extracted core and rld | met |
 | hv MOS gate-to-diffusion voltage, DC operating point of both gain states | at most 3.3 V | 2.26 V (2.14 V at 0 C) | fast, 70 C | extracted core and rld | met |
-| hv MOS drain-source voltage, DC operating point of both gain states | at most 3.3 V | 2.92 V (2.82 V at 0 C) | fast, 70 C | extracted core and rld | met |
-| Recovery after faults | at most 10 mV | 0.28 mV | slow | extracted core and rld | met |
-| Output-pair current, least | at least 0.25 uA | 0.348 uA | slow | extracted core | met |
-| Output-pair current, largest | at most 1.0 uA | 0.375 uA | fast | extracted core | met |
+| hv MOS drain-source voltage, DC operating point of both gain states | at most 3.3 V | 2.89 V (2.79 V at 0 C) | fast, 70 C | extracted core and rld | met |
+| Recovery after faults | at most 10 mV | 0.27 mV | slow | extracted core and rld | met |
+| Output-pair current, least | at least 0.25 uA | 0.427 uA | slow | extracted core | met |
+| Output-pair current, largest | at most 1.0 uA | 0.460 uA | fast | extracted core | met |
 | Right-leg loop crossover | 1.3 to 3.2 kHz | 1.36 kHz, 3.05 kHz | slow, fast | extracted core and rld | met |
 
-The drawn blocks and the macro each have a configuration of kind analog with one row of their own, each run with `--release` on revision cf38664 and each ending SIGNOFF PASS:
+The drawn blocks and the macro each have a configuration of kind analog with one row of their own, each run with `--release` on revision 86b08da and each ending SIGNOFF PASS:
 
 | Configuration | DRC | LVS | Wiring (extracted) | Row | Worst figure | Layout fault |
 |---|---|---|---|---|---|---|
-| signoff/core.toml | clean | 312 devices, 11 ports | 12.5 pF | gain-4 bandwidth of the core alone, at least 20 kHz; area at most 0.40 mm2 | 22.8 kHz (fast); 0.367 mm2 | gain net's stubs without Via2, caught by LVS |
+| signoff/core.toml | clean | 312 devices, 11 ports | 12.5 pF | gain-4 bandwidth of the core alone, at least 20 kHz; area at most 0.40 mm2 | 25.8 kHz (slow); 0.367 mm2 | gain net's stubs without Via2, caught by LVS |
 | signoff/rld.toml | clean | 32 devices, 7 ports | 1.74 pF | right-leg loop crossover of the block alone, 1.3 to 3.2 kHz | 1.34 kHz (slow), 2.95 kHz (fast) | vref's stubs without Via2, caught by LVS |
 | signoff/bias.toml | clean | 66 devices, 8 ports | 3.52 pF | block currents against iref, at most 2 % | 0.25 % (fast) | ha's stubs without Via2, caught by LVS |
-| signoff/channel.toml | clean | 410 devices, 10 ports | 18.5 pF | whole-channel gain error at gain 4, 10 Hz, at typ, within ±1 % | -0.026 % | none listed |
+| signoff/channel.toml | clean | 410 devices, 10 ports | 18.5 pF | whole-channel gain error at gain 4, 10 Hz, at typ, within ±1 % | -0.029 % | none listed |
 
 The macro's LEF abstract passes signoff's lef check in the channel's configuration.
 
@@ -89,7 +89,7 @@ The channel macro, with the core on top, the bias network under it and the right
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On revision cf38664, `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every operating point converging without ngspice's transient fallback, and `--release` runs of the four drawn configurations end `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS rld: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS bias: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS channel: 6 passed; not applicable: rebuilt, goals, faults`. Without the release bars, `.ci/run` on a clean clone of revision 7041c43 beside a copy of shared, with an empty HOME, ends SIGNOFF PASS for all five configurations (turmic with all 35 rows met at the three corners and both circuit faults caught; core, rld and bias each with its layout fault caught; channel with its abstract passing the lef check), with `make rules` passing on all four drawings and 188 tests passing, in 27 minutes on 8 cores while the crossings ran beside it.
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 86b08da, `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every operating point converging without ngspice's transient fallback, and `--release` runs of the four drawn configurations end `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS rld: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS bias: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS channel: 6 passed; not applicable: rebuilt, goals, faults`. Without the release bars, `.ci/run` on a clean clone of revision 7041c43 beside a copy of shared, with an empty HOME, ends SIGNOFF PASS for all five configurations (turmic with all 35 rows met at the three corners and both circuit faults caught; core, rld and bias each with its layout fault caught; channel with its abstract passing the lef check), with `make rules` passing on all four drawings and 188 tests passing, in 27 minutes on 8 cores while the crossings ran beside it.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 Turmic is a DC-coupled biopotential input channel for a wearable ECG patch on IHP SG13G2, supplied from one 3.3 V rail. It is an instrumentation amplifier of two current-feedback amplifiers that share one rppd gain network, with a right-leg drive that holds the body near the reference. A pin selects a gain of 2 or 4. The channel accepts ±300 mV of electrode offset at gain 2 and ±150 mV at gain 4. Turmic has no clocked logic: the gain pin drives the gain network's hv input stage directly, so no logic flow applies.
 
-Each figure on this page names its source. "Extracted" means transistors, with the core (both amplifiers and the gain network) and the right-leg drive drawn and their extracted netlists simulated, and the bias network as its schematic. The bias network is drawn too: its extracted netlist is simulated by its own configuration and by the macro's gain row (Layout section), and the channel's benches keep its schematic because ngspice lost their operating points with it (an open item). "Extracted core" marks the benches that hold only the core and the bias network (the model, the rails and the output sweep). "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision cf38664, at the three locked corners, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` on revision 35644f1 (extracted), the CMRR curves from the nominal run and the 8 mismatch samples that `make sim` draws, and the record's curves by `make record` on revision bdae008 (model).
+Each figure on this page names its source. "Extracted" means transistors, with the core (both amplifiers and the gain network) and the right-leg drive drawn and their extracted netlists simulated, and the bias network as its schematic. The bias network is drawn too: its extracted netlist is simulated by its own configuration and by the macro's gain row (Layout section), and the channel's benches keep its schematic because ngspice lost their operating points with it (an open item). "Extracted core" marks the benches that hold only the core and the bias network (the model, the rails and the output sweep). "Model" means the Verilog-A model of this page's model section. The figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 86b08da, at the three locked corners and, for the bandwidth, at each end of the supply and temperature ranges at each of them, unless a figure names another run. The curves are drawn by `scripts/plots.py` from the raw files of `make sim CORNER=typ` on revision 86b08da (extracted), the CMRR curves from the nominal run and the 8 mismatch samples that `make sim` draws, and the record's curves by `make record` on revision bdae008 (model).
 
 ## Pins
 
@@ -32,27 +32,27 @@ Each figure on this page names its source. "Extracted" means transistors, with t
 
 ## Electrical characteristics
 
-Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs), fast (ff, 3.6 V, 70 C, bcs). Mismatch: 30 fixed-seed samples at each of the three corners. Crossings beyond these corners are in doc/crossings.md.
+Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs), fast (ff, 3.6 V, 70 C, bcs). The bandwidth is also judged at 0 and 70 C and at 3.0 and 3.6 V with each corner's transistors and passives, and its rows give the worst of those twelve runs. Mismatch: 30 fixed-seed samples at each of the three corners. Crossings beyond these corners are in doc/crossings.md.
 
 | Parameter | Condition | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Supply current | 3.3 V, 27 C | at most 30 uA | 19.4 uA | typ |
-| CMRR at 50 Hz | gain 4, right-leg loop open, mismatch run | at least 80 dB | 89.83 dB | slow, sample 25 |
-| CMRR at 50 Hz, nominal | gain 4, right-leg loop open, no mismatch: the drawing's asymmetry alone | at least 120 dB (the project's own) | 139.0 dB | typ |
-| Input noise, 0.5 to 150 Hz | gain 4 | at most 8 uVrms | 5.07 uVrms (4.07 slow) | fast |
-| -3 dB bandwidth | gain 2 | at least 20 kHz | 32.0 kHz | slow |
-| -3 dB bandwidth | gain 4 | at least 20 kHz | 21.67 kHz | slow |
-| Offset, input-referred | gain 4, mean and 3 sigma of the mismatch run | ±9 mV | -5.29 to +4.62 mV | fast |
-| Gain change over ±300 mV offset | gain 2 | at most 1 % | 0.00035 % | slow |
-| Gain error, whole channel | gain 4, electrodes, right leg closed | ±1 % typ, ±2 % | -0.026 % typ, -0.034 % | typ, slow |
-| Right-leg loop phase margin | electrode model | at least 50 deg | 61.5 deg | fast |
-| Start-up to 10 mV | body from 0 V, supply ramp | at most 1000 us | 412 us | slow |
-| Output range | each output, gain 2, every follower source saturated | 1.08 to 1.92 V | 0.094 V of source margin | slow |
-| Model agreement | closed-loop magnitude, 1 Hz to 20 kHz, gain 4, model against extracted core | at most 0.5 dB | 0.156 dB | fast |
-| Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 60 GOhm | fast |
-| Inverting-input resistance ri | model parameter | at most 55 kOhm | 40.7 kOhm | fast |
+| Supply current | 3.3 V, 27 C | at most 30 uA | 19.9 uA | typ |
+| CMRR at 50 Hz | gain 4, right-leg loop open, mismatch run | at least 80 dB | 92.91 dB | slow, sample 25 |
+| CMRR at 50 Hz, nominal | gain 4, right-leg loop open, no mismatch: the drawing's asymmetry alone | at least 120 dB (the project's own) | 139.4 dB | typ |
+| Input noise, 0.5 to 150 Hz | gain 4 | at most 8 uVrms | 4.93 uVrms (3.96 slow) | fast |
+| -3 dB bandwidth | gain 2, 0 to 70 C, 3.0 to 3.6 V | at least 20 kHz | 31.2 kHz (33.7 kHz at the slow corner) | slow, 70 C, 3.0 V |
+| -3 dB bandwidth | gain 4, 0 to 70 C, 3.0 to 3.6 V | at least 20 kHz | 21.25 kHz (23.95 kHz at the slow corner) | slow, 70 C, 3.0 V |
+| Offset, input-referred | gain 4, mean and 3 sigma of the mismatch run | ±9 mV | -5.72 to +4.80 mV | fast |
+| Gain change over ±300 mV offset | gain 2 | at most 1 % | 0.00016 % | slow |
+| Gain error, whole channel | gain 4, electrodes, right leg closed | ±1 % typ, ±2 % | -0.028 % typ, -0.036 % | typ, slow |
+| Right-leg loop phase margin | electrode model | at least 50 deg | 61.7 deg | fast |
+| Start-up to 10 mV | body from 0 V, supply ramp | at most 1000 us | 414 us | slow |
+| Output range | each output, gain 2, every follower source saturated | 1.08 to 1.92 V | 0.093 V of source margin | slow |
+| Model agreement | closed-loop magnitude, 1 Hz to 20 kHz, gain 4, model against extracted core | at most 0.5 dB | 0.196 dB | fast |
+| Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 57 GOhm | fast |
+| Inverting-input resistance ri | model parameter | at most 55 kOhm | 33.2 kOhm | fast |
 
-All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.13 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.92 V). At the 13 crossings of doc/crossings.md (revision cf38664) the largest figures are 3.20 V over the transient (fs at 3.6 V and 0 C) and 2.92 V at the DC points.
+All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.12 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.89 V). At the 13 crossings of doc/crossings.md (revision cf38664) the largest figures are 3.20 V over the transient (fs at 3.6 V and 0 C) and 2.92 V at the DC points.
 
 ## Typical curves
 
@@ -72,7 +72,7 @@ Whole channel through the electrode models at gain 4, with 150 mV of split offse
 
 ![channel](plots/channel.png)
 
-The drawn core: amplifier B the mirror image of amplifier A, device for device and wire for wire except the few nets that cross the axis, with the gain network and the input followers on the axis (939 x 391 um, 0.367 mm2, from `python3 layout/core.py` and `signoff run signoff/core.toml --release` on revision cf38664):
+The drawn core: amplifier B the mirror image of amplifier A, device for device and wire for wire except the few nets that cross the axis, with the gain network and the input followers on the axis (939 x 391 um, 0.367 mm2, from `python3 layout/core.py` and `signoff run signoff/core.toml --release` on revision 86b08da):
 
 ![layout](plots/layout.png)
 
@@ -94,7 +94,7 @@ To use it, load the compiled model in the deck's .control section and include th
 
     .include model/channel.spice
     .include cells/gain_net.spice
-    xch vdd 0 inp inn outp outn gain vref rld channel_model rz=61.9g cz=26.5p ri=37.3k li=0.301 ro=32.1k kcm=5.6e-8
+    xch vdd 0 inp inn outp outn gain vref rld channel_model rz=58.9g cz=26.5p ri=30.3k li=0.309 ro=32.1k kcm=5.4e-8
     .control
     pre_osdi build/model/typ/cfoa.osdi
     ...
@@ -109,22 +109,22 @@ The parameters come from the model bench (benches/model.py, measure/model.py) on
 
 | Parameter | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| Rz (mean of the two amplifiers) | 61.9 | 63.4 | 60.1 | GOhm |
+| Rz (mean of the two amplifiers) | 58.9 | 59.9 | 57.3 | GOhm |
 | Cz | 26.5 | 29.1 | 23.8 | pF |
-| ri | 37.3 | 36.3 | 40.7 | kOhm |
-| Li | 0.301 | 0.365 | 0.274 | H |
+| ri | 30.3 | 29.3 | 33.2 | kOhm |
+| Li | 0.309 | 0.365 | 0.284 | H |
 | ro | 32.1 | 31.5 | 33.3 | kOhm |
-| Common-mode-to-differential gain, 2 G kcm | -126.9 | -127.2 | -127.1 | dB |
+| Common-mode-to-differential gain, 2 G kcm | -127.3 | -127.3 | -127.5 | dB |
 | Rf, for reference | 150.2 | 164.5 | 136.3 | kOhm |
-| Model agreement, 1 Hz to 20 kHz, gain 4 | 0.094 | 0.062 | 0.156 | dB |
+| Model agreement, 1 Hz to 20 kHz, gain 4 | 0.133 | 0.096 | 0.196 | dB |
 
-The table is from the release run (extracted core, bias network's schematic). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is higher, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 89.83 dB of CMRR (slow, sample 25), and the record's own 8-sample run at typ is listed in doc/record.md.
+The table is from the release run (extracted core, bias network's schematic). ri is an effective value that places the roll-off toward the bandwidth: the mid-band reading of the same response is higher, and the difference is the rail loops' response, which the expression has no term for. The common-mode gain is that of the nominal extracted core; the worst sample of the mismatch run has 92.91 dB of CMRR (slow, sample 25), and the record's own 8-sample run at typ is listed in doc/record.md.
 
 The model's 30 s record (`make record`) puts 51 kOhm || 47 nF in series with the inn electrode, the one-lead imbalance of the common-mode rejection tests of the ECG standards (IEC 60601-2-47, ANSI/AAMI EC13), because the electrodes of a patch are never matched. It runs each gain with the nominal kcm and with the kcm of the least-CMRR sample of an 8-sample mismatch run of the CMRR bench at the same corner, taken as acm / (2 G) from that sample's 50 Hz responses, and lists both values.
 
 ## Layout
 
-The channel is delivered as one macro, `channel`, drawn on IHP SG13G2 with Metal1 to TopMetal1. It is 951.0 x 634.5 um (0.603 mm2). The sizes, device counts and pins of this section come from the release runs of the four drawn configurations on revision cf38664 (`signoff run signoff/CELL.toml --release`). The core lies on top, the bias network under it and the right-leg drive at the bottom, all three centred on the core's axis, with a routing channel between each pair. Amplifier B is the mirror image of amplifier A about that axis, and the bias network feeds both from mirrored outputs.
+The channel is delivered as one macro, `channel`, drawn on IHP SG13G2 with Metal1 to TopMetal1. It is 951.0 x 634.5 um (0.603 mm2). The sizes, device counts and pins of this section come from the release runs of the four drawn configurations on revision 86b08da (`signoff run signoff/CELL.toml --release`). The core lies on top, the bias network under it and the right-leg drive at the bottom, all three centred on the core's axis, with a routing channel between each pair. Amplifier B is the mirror image of amplifier A about that axis, and the bias network feeds both from mirrored outputs.
 
 ![channel macro](plots/macro.png)
 
@@ -143,7 +143,7 @@ Every pin lies on Metal3 in a 2 um band at the macro's left or right edge. The a
 | inn, outn, vref, rld | right | Metal3 | 0.4 um |
 | vdd, vss | left and right, two of each per edge | Metal3 | 3 um |
 
-inp and inn reach the core along mirrored paths, and so do outp and outn between the core and the routing channel. The supply straps run across both routing channels and are joined by Metal4 columns at each side. The channel draws 19.4 uA at typ (release run), far below what a 0.4 um track carries.
+inp and inn reach the core along mirrored paths, and so do outp and outn between the core and the routing channel. The supply straps run across both routing channels and are joined by Metal4 columns at each side. The channel draws 19.9 uA at typ (release run), far below what a 0.4 um track carries.
 
 ## Application circuit
 
@@ -164,6 +164,6 @@ The floating-input-stage current-feedback amplifier was first built in a complem
 - **PMOS for PNP.** An hv PMOS replaces the PNP of the output pair (M4) and of the input follower (M1), because the kit has no matching PNP. An NMOS follower replaces the NPN input follower (M2), and a replica in the bias block sets its current so that its gate-source voltage equals Q3's base-emitter voltage. This holds the output-pair current to a ratio of iref across process.
 - **MOS inputs for bipolar ones.** The inputs draw no base current from the 51 kOhm electrodes, so electrode offset and imbalance make no input-current error.
 - **One rail for two.** The diamond floats on two rails, regulated about 0.8 V above and below the input by local loops, between 3.3 V and ground.
-- **Microamp bias.** The whole channel draws 19.4 uA at the typical corner (release run) for a wearable patch. Flicker noise is therefore controlled by device area and by source degeneration of every current that reaches the Z node.
+- **Microamp bias.** The whole channel draws 19.9 uA at the typical corner (release run) for a wearable patch. Flicker noise is therefore controlled by device area and by source degeneration of every current that reaches the Z node.
 
-The floating stage is kept because it holds the npn13G2 output transistor near 0.75 V collector-emitter at any input in the operating range, below its 1.4 V minimum BVceo (SG13G2 Process Specification, Rev. 1.2, Section 3.1). The same floating removes the common-mode voltage from every device of the diamond, which is the source of the CMRR. A clamp of two diode-connected npn13G2 stages, each four devices in parallel, holds Q3 below 1.4 V outside the tracking range. The stress bench shows at most 1.29 V (slow, release run) through a 2 us supply ramp, a lead off and an input held at either rail, and the start-up bench 1.29 V (slow).
+The floating stage is kept because it holds the npn13G2 output transistor near 0.75 V collector-emitter at any input in the operating range, below its 1.4 V minimum BVceo (SG13G2 Process Specification, Rev. 1.2, Section 3.1). The same floating removes the common-mode voltage from every device of the diamond, which is the source of the CMRR. A clamp of two diode-connected npn13G2 stages, each four devices in parallel, holds Q3 below 1.4 V outside the tracking range. The stress bench shows at most 1.27 V (slow, release run) through a 2 us supply ramp, a lead off and an input held at either rail, and the start-up bench 1.28 V (slow).

@@ -7,7 +7,7 @@ The channel follows the plan of the Turmic architecture document: two current-fe
 | Group | Devices | Operating point (typical, inputs at 1.5 V) |
 |---|---|---|
 | Diamond | M1 hv PMOS 56/14, Q3 four npn13G2, M2 hv NMOS two 20/20 in series, M4 hv PMOS 80/10 | I1 0.14 uA, IQ 0.35 uA, vn = vp + 41 mV |
-| Follower bias | M1 source: two hv PMOS 20/20 in series at vfp, gate vp; M2 sink: cascoded, degenerated mirror of the replica current, 10/20 | |
+| Follower bias | M1 source: two hv PMOS 28/20 in series at vfp, gate vp, 1.4 times the vfp sense device; M2 sink: cascoded, degenerated mirror of the replica current, 10/20 | |
 | vfp rail | sense: two hv PMOS 20/20 in series at 0.15 uA; level-shift PMOS 2/10 at 1 uA; pass and copy hv PMOS 80/10 over 80 kOhm rppd | Vf 0.78 V, rail current 0.88 uA |
 | vfn rail | sense hv NMOS 1/10 at 0.15 uA; level-shift NMOS 2/10 at 1 uA; pass and copy hv NMOS 40/10 over 150 kOhm rppd | Vf 0.76 V, rail current 0.88 uA |
 | Mirrors | resistor-biased wide-swing cascodes, every mirror device but the output drivers over rhigh degeneration (0.15 V, and 0.3 V on the two sense-current mirrors) | |
@@ -23,8 +23,10 @@ The current-feedback amplifier departs from the plan in these points:
 - **The replica.** It is one npn13G2 at a quarter of IQ, which is one Q3 instance's share, driving the gate of a copy of M2 with its source on vss. M2's gate-source voltage then equals Q3's base-emitter voltage at the design IQ. M4 is twice M1 at twice the current, so the loop Vsg(M1) + Vgs(M2) = Vbe(Q3) + Vsg(M4) holds IQ at twice I1 whatever the NMOS threshold. The plan names an hv PMOS for the replica; the NMOS copy of M2 is what cancels the NMOS threshold against the Vbe. A scratch operating-point run of one amplifier with the bias block, outside the sign-off configuration, gave IQ between 0.46 and 0.48 uA at tt, ss, ff, sf and fs at 0 C and 70 C, while the M2 current moved from 0.12 to 0.65 uA. The rails bench repeats this at the three locked corners.
 - **The copy cascodes.** Their gates come from replica diodes at the rails, not from vp. The note on the right-leg latch explains why.
 - **Compensation of the rail loops.** Each loop has a series RC (50 kOhm rppd with 7 pF on vfp and 14 pF on vfn) at the sense drain, each capacitor split between the two rails so that the sense drains start near mid-supply. Bootstrap capacitors (about 1 pF) from each rail to the input pin, ahead of the input resistor, hold the rails to the input above the loop bandwidth. Cz is larger than the bandwidth alone needs, so that the current-feedback loop crosses over below the rail loops (see the note on the rail loop margin).
-- **Supply current.** Each amplifier takes about 7 uA, against 4.4 uA in the plan. Most of the difference is the 1 uA level-shift followers, which keep the rail loops ahead of the current-feedback loop with the large pass and copy devices, and the standing 1 uA and the two 0.25 uA clamp references of the device-ratings protection. The channel takes 19.4 uA at the typical corner (sign-off run of the README), well inside the 30 uA limit.
+- **Supply current.** Each amplifier takes about 7 uA, against 4.4 uA in the plan. Most of the difference is the 1 uA level-shift followers, which keep the rail loops ahead of the current-feedback loop with the large pass and copy devices, and the standing 1 uA and the two 0.25 uA clamp references of the device-ratings protection. The channel takes 19.9 uA at the typical corner (sign-off run of the README), well inside the 30 uA limit.
 - **Vf.** The rail offset is 0.76 to 0.78 V at the typical corner, below the 0.85 to 0.95 V of the plan. The sense devices grew for noise, and the degenerated sense mirrors run them at 0.15 uA. The M1 bias source therefore has about 0.14 V across it, and I1 stays within a few percent of the sense current. Rail tracking, the Q3 band and IQ hold at the three corners (see the rails bench).
+
+**Bandwidth over temperature.** At gain G each amplifier's closed-loop pole is, to first order, f3dB = Af / (2 pi Cz (Rf + ro)(1 + G ri / Rf)), the architecture's expression with 2/Rg + 1/Rf = G/Rf. ri is the output resistance at vn of Q3's emitter and M4's source in parallel, ri = n VT / ((1 + n) IQ), so at a fixed IQ it rises as the absolute temperature, 26 % from 0 to 70 C, and at gain 4 the term G ri / Rf is near 1. M1's bias source is therefore 1.4 times the vfp sense device, and the loop Vsg(M1) + Vgs(M2) = Vbe(Q3) + Vsg(M4) in weak inversion turns I1 times 1.4 into IQ times 1.4^(n/(1+n)), about 1.2. IQ is 0.43 to 0.46 uA over the corners (rails bench) and ri 29 to 33 kOhm (model bench), which holds the gain-4 bandwidth above 20 kHz with the slow corner's Cz and Rf at 70 C (the bandwidth rows at each end of the supply and temperature ranges). Cz was not made smaller, because that moves both gains' crossover toward the rail loops, where a larger IQ moves mainly the gain-4 one; the note on the bandwidth at 70 C gives the runs.
 
 The diamond's own offset (Vsg of M1 less Vbe of Q3, about 0.1 V) is common to both amplifiers and cancels in the differential output. The right-leg loop holds the mean of the outputs at vref, so the body settles at vref less that offset (1.40 V at the typical corner).
 

@@ -42,3 +42,7 @@ With the right-leg drive and the bias network drawn, the channel's configuration
 The extracted bias network alone converges at slow, and so does the channel with it when every node starts from a converged deck's value (outputs 1.4995 V, body 1.423 V, the point of the schematic). A start-up transient from a supply ramp settles there too (412 us at slow). Neither a .nodeset of the bias network's own nodes nor one of the core's rails, Z nodes and inverting inputs was enough. KLU or the default solver, 200 gmin and source steps, 5000 iterations, a 1e10 Ohm node shunt, gmin=1e-12, reltol=1e-3, a first point at 27 C and a 3 ms pseudo-transient with a 2 us supply ramp all failed on the right-leg deck at slow; the pseudo-transient ended 12 mV from the point, which is no equilibrium. The extraction's parasitic capacitors and floating resistor bodies are not the cause: the deck still failed without them. Merging the layout's parallel units back into the schematic's devices made the deck converge, and merging only the n reference's units did too, but drawing the n reference as single devices did not help the other benches, so the cause is the Newton path, not a device.
 
 The channel's benches therefore simulate the bias network's schematic, the extracted core and the extracted right-leg drive, and the extracted bias network is simulated by its own configuration and by the channel macro's row. The open item stands in signoff/pending (bias_extracted).
+
+## Tenth occurrence
+With M1's bias source widened (note on the bandwidth at 70 C), the supply bench, the only channel bench without KLU, lost its operating point at typ: gmin stepping, source stepping and the transient fallback all failed with the source 1.3 and 1.5 times the sense device, in `signoff sim signoff/turmic.toml supply --corner typ` and in the sign-off run of the 1.5 times copy. With the 1.4 times source kept, the sign-off run of revision d669653 found the point only by the transient fallback, which gave 20.37 uA. The run's own deck with `.options klu` converged by gmin stepping to 19.93 uA at 1.4 times and to 20.05 uA at 1.5 times. The supply bench now uses KLU, as the other channel benches do.
+The same sign-off run of the 1.5 times copy lost the rails bench at fast: its DC sweep of both inputs stopped at 2.83 V, where the vfp sense loop leaves regulation and nsp falls by 1 V within 20 mV of input, with gmin stepping, source stepping and the transient fallback failing; KLU did not help. The same deck swept in 2 mV steps passed the knee with every node moving smoothly through it (a scratch run), as in the seventh occurrence. The 1.4 times source converged at 5 mV steps at all three corners, so the bench is unchanged.
