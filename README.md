@@ -79,7 +79,7 @@ The drawn blocks and the macro each have a configuration of kind analog with one
 
 The macro's LEF abstract passes signoff's lef check in the channel's configuration.
 
-Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. Each drawn block's configuration holds one layout fault, a patch to a copy of its layout script (the table above), and each was caught by LVS. Amplifier B is the mirror image of amplifier A, device for device and wire for wire but for the nets that cross the axis, and the largest difference of extracted capacitance between twin nets is 2.2 fF (doc/notes/layout.md, made by layout/twins.py). `make rules` finds no violation of LU.b or the wide-metal spacing rules in any drawing, and every floating net of the four extracted netlists lies in a poly resistor body of its own (90 in the core, 10 in the right-leg drive, 35 in the bias network, 135 in the macro); the extraction writes every resistor body as a net of its own, so a netlist without any Rfloat stays open in signoff/pending as a tool item. The crossings outside the locked corners (`make crossings`, doc/crossings.md) were run on revision cf38664, with the right-leg drive extracted: all 91 runs, every bench of the table at all 13 crossings, met every row. Over the stress transient the largest figures are 3.10 V gate (fast_wcs, 70 C) and 3.20 V drain to source (fs_cold_high and fs_hot_high, both at 0 C; 3.17 V on revision bdae008). At the DC points the largest are 2.32 V and 2.92 V. The least current-feedback margin is 54.9 deg (slow_bcs), the least rail margin 55.4 deg (fast_hot_low), and Q3 reaches 1.371 V collector to emitter over the faults at fs_cold_high, the thinnest margin of the crossings (limit 1.4 V).
+Two circuit faults are planted in `signoff/turmic.toml`, each a patch in `tests/faults` applied to a copy of a cell: the output-pair device M4 at a tenth of its width, which the model's ri row must catch, and the diamond's input follower M1 at a tenth of its width, which the output-pair current row must catch on the short rails bench. Both were caught in the release run. Each drawn block's configuration holds one layout fault, a patch to a copy of its layout script (the table above), and each was caught by LVS. Amplifier B is the mirror image of amplifier A, device for device and wire for wire but for the nets that cross the axis, and the largest difference of extracted capacitance between twin nets is 2.2 fF (doc/notes/layout.md, made by layout/twins.py). `make rules` finds no violation of LU.b or the wide-metal spacing rules in any drawing, and every floating net of the four extracted netlists lies in a poly resistor body of its own (90 in the core, 10 in the right-leg drive, 35 in the bias network, 135 in the macro); the extraction writes every resistor body as a net of its own, so a netlist without any Rfloat stays open in signoff/pending as a tool item. The crossings outside the locked corners (`make crossings`, doc/crossings.md) were run on revision 86b08da, with the right-leg drive extracted: all 91 runs, every bench of the table at all 13 crossings, met every row. Over the stress transient the largest figures are 3.10 V gate (fast_wcs, 70 C) and 3.19 V drain to source (fs_cold_high and fs_hot_high, both at 0 C). At the DC points the largest are 2.32 V and 2.89 V. The least current-feedback margin is 52.3 deg (slow_bcs, against 54.9 deg on revision cf38664, before M1's bias source was widened), the least rail margin 56.1 deg (fast_hot_low), and Q3 reaches 1.347 V collector to emitter over the faults at fs_cold_high (limit 1.4 V).
 
 The channel macro, with the core on top, the bias network under it and the right-leg drive at the bottom (951.0 x 634.5 um; doc/datasheet.md, section Layout):
 
@@ -89,7 +89,7 @@ The channel macro, with the core on top, the bias network under it and the right
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help`). It judges every row of `signoff/turmic.toml` against the locked limits in `signoff/turmic.limits.toml` and prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and its best figure.
 
-`signoff run --release` applies the release bars, under which nothing may be open. On revision 86b08da, `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every operating point converging without ngspice's transient fallback, and `--release` runs of the four drawn configurations end `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS rld: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS bias: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS channel: 6 passed; not applicable: rebuilt, goals, faults`. Without the release bars, `.ci/run` on a clean clone of revision 7041c43 beside a copy of shared, with an empty HOME, ends SIGNOFF PASS for all five configurations (turmic with all 35 rows met at the three corners and both circuit faults caught; core, rld and bias each with its layout fault caught; channel with its abstract passing the lef check), with `make rules` passing on all four drawings and 188 tests passing, in 27 minutes on 8 cores while the crossings ran beside it.
+`signoff run --release` applies the release bars, under which nothing may be open. On revision 86b08da, `signoff run signoff/turmic.toml --release` ends `SIGNOFF PASS turmic: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every operating point converging without ngspice's transient fallback, and `--release` runs of the four drawn configurations end `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS rld: 6 passed; not applicable: lef, rebuilt, goals`, `SIGNOFF PASS bias: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS channel: 6 passed; not applicable: rebuilt, goals, faults`. Without the release bars, `.ci/run` on a clean clone of revision 0e94382 beside a copy of shared, with an empty HOME, ends SIGNOFF PASS for all five configurations (turmic with all 37 rows met at the three corners and both circuit faults caught; core, rld and bias each with its layout fault caught; channel with its abstract passing the lef check), with `make rules` passing on all four drawings and 188 tests passing, in 32 minutes on 8 cores while the crossings ran beside it.
 
 ## Use
 

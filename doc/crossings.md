@@ -44,127 +44,127 @@ A figure that misses its limit is marked missed. A stretch row gates nothing. A 
 
 | Crossing | cfoa_stability (at least 45 deg) | rail_stability (at least 45 deg) | rld_ota_stability (at least 45 deg) | cfoa_margin (at least 50 deg) | Result | Run time |
 |---|---|---|---|---|---|---|
-| slow_hot | 57.575 | 63.459 | 78.426 | 57.575 | met | 744 s |
-| fast_cold | 57.861 | 56.103 | 78.884 | 57.861 | met | 101 s |
-| fast_hot_low | 56.635 | 55.391 | 80.797 | 56.635 | met | 806 s |
-| sf_cold_low | 57.703 | 60.785 | 78.29 | 57.703 | met | 114 s |
-| sf_cold_high | 57.624 | 60.772 | 78.219 | 57.624 | met | 110 s |
-| sf_hot_low | 56.61 | 59.495 | 79.566 | 56.61 | met | 678 s |
-| sf_hot_high | 56.528 | 59.477 | 79.529 | 56.528 | met | 558 s |
-| fs_cold_low | 58.824 | 61.304 | 78.025 | 58.824 | met | 61 s |
-| fs_cold_high | 58.752 | 61.287 | 77.954 | 58.752 | met | 68 s |
-| fs_hot_low | 57.707 | 60.73 | 79.312 | 57.707 | met | 567 s |
-| fs_hot_high | 57.623 | 60.711 | 79.264 | 57.623 | met | 578 s |
-| fast_wcs | 59.866 | 63.334 | 78.445 | 59.866 | met | 559 s |
-| slow_bcs | 54.949 | 56.763 | 79.108 | 54.949 | met | 66 s |
+| slow_hot | 55.361 | 63.709 | 78.474 | 55.361 | met | 1007 s |
+| fast_cold | 54.872 | 58.28 | 78.89 | 54.872 | met | 139 s |
+| fast_hot_low | 53.635 | 56.109 | 80.865 | 53.635 | met | 1021 s |
+| sf_cold_low | 55.319 | 61.777 | 78.305 | 55.319 | met | 157 s |
+| sf_cold_high | 55.243 | 61.739 | 78.234 | 55.243 | met | 144 s |
+| sf_hot_low | 54.157 | 60.353 | 79.624 | 54.157 | met | 929 s |
+| sf_hot_high | 54.079 | 60.32 | 79.586 | 54.079 | met | 706 s |
+| fs_cold_low | 56.332 | 62.565 | 78.037 | 56.332 | met | 125 s |
+| fs_cold_high | 56.261 | 62.528 | 77.965 | 56.261 | met | 90 s |
+| fs_hot_low | 55.224 | 60.764 | 79.36 | 55.224 | met | 677 s |
+| fs_hot_high | 55.142 | 60.731 | 79.311 | 55.142 | met | 695 s |
+| fast_wcs | 57.473 | 64.559 | 78.481 | 57.473 | met | 687 s |
+| slow_bcs | 52.29 | 57.348 | 79.129 | 52.29 | met | 97 s |
 
 ### stress (device ratings)
 
 | Crossing | q3_vce_faults (at most 1.4 V) | q3_eb_reverse (at most 1.0 V) | hv_gate_voltage (at most 3.3 V) | hv_drain_voltage (at most 3.3 V) | fault_recovery (at most 10 mV) | Result | Run time |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 1.1534 | 0.75082 | 2.4148 at temp=70 | 2.9787 at temp=0 | 0.29331 | met | 221 s |
-| fast_cold | 1.1312 | 0.72317 | 3.0939 at temp=70 | 3.1446 at temp=70 | 0.16885 | met | 256 s |
-| fast_hot_low | 1.0339 | 0.63524 | 2.5011 at temp=70 | 2.8145 at temp=0 | 0.24223 | met | 224 s |
-| sf_cold_low | 1.2428 | 0.74593 | 2.4582 at temp=70 | 2.8512 at temp=0 | 0.2426 | met | 207 s |
-| sf_cold_high | 1.2612 | 0.75226 | 3.0576 at temp=70 | 3.1576 at temp=0 | 0.20108 | met | 208 s |
-| sf_hot_low | 1.0983 | 0.66588 | 2.4582 at temp=70 | 2.8512 at temp=0 | 0.27715 | met | 195 s |
-| sf_hot_high | 0.9239 | 0.67506 | 3.0576 at temp=70 | 3.1576 at temp=0 | 0.23484 | met | 196 s |
-| fs_cold_low | 1.2811 | 0.80118 | 2.48 at temp=70 | 2.7531 at temp=0 | 0.24251 | met | 199 s |
-| fs_cold_high | 1.3708 | 0.80696 | 3.0769 at temp=70 | 3.1973 at temp=0 | 0.18086 | met | 224 s |
-| fs_hot_low | 1.1252 | 0.72286 | 2.48 at temp=70 | 2.7531 at temp=0 | 0.25482 | met | 219 s |
-| fs_hot_high | 0.96039 | 0.73243 | 3.0769 at temp=70 | 3.1973 at temp=0 | 0.21196 | met | 237 s |
-| fast_wcs | 0.96559 | 0.65936 | 3.095 at temp=70 | 3.0976 at temp=70 | 0.25676 | met | 220 s |
-| slow_bcs | 1.267 | 0.82025 | 2.4635 at temp=70 | 2.9715 at temp=0 | 0.28917 | met | 229 s |
+| slow_hot | 1.1324 | 0.74805 | 2.415 at temp=70 | 2.9716 at temp=0 | 0.28674 | met | 328 s |
+| fast_cold | 1.0494 | 0.72129 | 3.0939 at temp=70 | 3.1446 at temp=70 | 0.16942 | met | 398 s |
+| fast_hot_low | 0.97487 | 0.63376 | 2.5118 at temp=70 | 2.7988 at temp=0 | 0.23655 | met | 512 s |
+| sf_cold_low | 1.197 | 0.7436 | 2.4583 at temp=70 | 2.8387 at temp=0 | 0.23473 | met | 531 s |
+| sf_cold_high | 1.1861 | 0.74978 | 3.0576 at temp=70 | 3.1428 at temp=0 | 0.19588 | met | 536 s |
+| sf_hot_low | 1.0406 | 0.66368 | 2.4583 at temp=70 | 2.8387 at temp=0 | 0.27031 | met | 533 s |
+| sf_hot_high | 0.8848 | 0.67263 | 3.0576 at temp=70 | 3.1428 at temp=0 | 0.22839 | met | 495 s |
+| fs_cold_low | 1.2452 | 0.79925 | 2.4819 at temp=70 | 2.7366 at temp=0 | 0.23834 | met | 484 s |
+| fs_cold_high | 1.3466 | 0.80478 | 3.0769 at temp=70 | 3.1947 at temp=0 | 0.17448 | met | 392 s |
+| fs_hot_low | 1.0858 | 0.72126 | 2.4819 at temp=70 | 2.7366 at temp=0 | 0.24791 | met | 353 s |
+| fs_hot_high | 0.87337 | 0.73026 | 3.0769 at temp=70 | 3.1947 at temp=0 | 0.20553 | met | 332 s |
+| fast_wcs | 0.92665 | 0.65748 | 3.095 at temp=70 | 3.0976 at temp=70 | 0.25051 | met | 357 s |
+| slow_bcs | 1.2358 | 0.81823 | 2.4899 at temp=70 | 2.9609 at temp=0 | 0.29288 | met | 367 s |
 
 ### rails (rails and output pair)
 
 | Crossing | rail_tracking_p (at least 0.99) | rail_tracking_n (at least 0.99) | q3_vce_sweep (at most 1.4 V) | output_pair_current_low (at least 0.25 uA) | output_pair_current_high (at most 1.0 uA) | Result | Run time |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 0.99993 | 0.99786 | 0.7191 | 0.35462 | 0.35462 | met | 33 s |
-| fast_cold | 0.99983 | 0.9975 | 0.88149 | 0.36643 | 0.36643 | met | 40 s |
-| fast_hot_low | 0.99991 | 0.99649 | 0.69185 | 0.37434 | 0.37434 | met | 30 s |
-| sf_cold_low | 0.99994 | 0.99802 | 0.79578 | 0.35563 | 0.35563 | met | 36 s |
-| sf_cold_high | 0.99985 | 0.99802 | 0.85421 | 0.35633 | 0.35633 | met | 33 s |
-| sf_hot_low | 0.99991 | 0.99762 | 0.71055 | 0.36334 | 0.36334 | met | 25 s |
-| sf_hot_high | 0.99969 | 0.99761 | 0.85672 | 0.36394 | 0.36394 | met | 33 s |
-| fs_cold_low | 0.99995 | 0.99774 | 0.80164 | 0.35511 | 0.35511 | met | 23 s |
-| fs_cold_high | 0.9999 | 0.99774 | 0.78967 | 0.35579 | 0.35579 | met | 31 s |
-| fs_hot_low | 0.99993 | 0.99705 | 0.715 | 0.36257 | 0.36257 | met | 25 s |
-| fs_hot_high | 0.99982 | 0.99705 | 0.80624 | 0.36324 | 0.36324 | met | 31 s |
-| fast_wcs | 0.99961 | 0.9968 | 0.88962 | 0.35639 | 0.35639 | met | 37 s |
-| slow_bcs | 0.99995 | 0.99811 | 0.79471 | 0.36347 | 0.36347 | met | 39 s |
+| slow_hot | 0.99993 | 0.99797 | 0.70731 | 0.43536 | 0.43536 | met | 53 s |
+| fast_cold | 0.99984 | 0.99761 | 0.84829 | 0.449 | 0.449 | met | 57 s |
+| fast_hot_low | 0.99991 | 0.99676 | 0.6899 | 0.45865 | 0.45865 | met | 43 s |
+| sf_cold_low | 0.99994 | 0.99809 | 0.78601 | 0.43585 | 0.43585 | met | 53 s |
+| sf_cold_high | 0.99986 | 0.99809 | 0.82555 | 0.43673 | 0.43673 | met | 55 s |
+| sf_hot_low | 0.99991 | 0.99774 | 0.6999 | 0.44521 | 0.44521 | met | 46 s |
+| sf_hot_high | 0.99972 | 0.99774 | 0.81105 | 0.44599 | 0.44599 | met | 57 s |
+| fs_cold_low | 0.99995 | 0.99783 | 0.78991 | 0.43583 | 0.43583 | met | 35 s |
+| fs_cold_high | 0.9999 | 0.99783 | 0.7711 | 0.43667 | 0.43667 | met | 32 s |
+| fs_hot_low | 0.99993 | 0.99725 | 0.70428 | 0.44492 | 0.44492 | met | 43 s |
+| fs_hot_high | 0.99983 | 0.99724 | 0.7686 | 0.44578 | 0.44578 | met | 60 s |
+| fast_wcs | 0.99967 | 0.99705 | 0.83607 | 0.43623 | 0.43623 | met | 67 s |
+| slow_bcs | 0.99995 | 0.99818 | 0.7847 | 0.44689 | 0.44689 | met | 35 s |
 
 ### startup (bias)
 
 | Crossing | startup (at most 1000 us) | q3_vce_startup (at most 1.4 V) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 339.41 | 1.1397 | met | 31 s |
-| fast_cold | 191.04 | 0.98221 | met | 33 s |
-| fast_hot_low | 257.9 | 0.95252 | met | 31 s |
-| sf_cold_low | 279.44 | 1.1869 | met | 32 s |
-| sf_cold_high | 271.66 | 0.99292 | met | 32 s |
-| sf_hot_low | 233.75 | 1.0517 | met | 33 s |
-| sf_hot_high | 230.61 | 0.91529 | met | 32 s |
-| fs_cold_low | 286.21 | 1.29 | met | 35 s |
-| fs_cold_high | 273.71 | 1.0412 | met | 35 s |
-| fs_hot_low | 235.01 | 1.1028 | met | 34 s |
-| fs_hot_high | 230.44 | 0.92549 | met | 39 s |
-| fast_wcs | 316.15 | 0.91191 | met | 33 s |
-| slow_bcs | 269.86 | 1.2608 | met | 38 s |
+| slow_hot | 340.99 | 1.1241 | met | 60 s |
+| fast_cold | 190.95 | 0.96623 | met | 55 s |
+| fast_hot_low | 256.39 | 0.87669 | met | 58 s |
+| sf_cold_low | 279.23 | 1.1394 | met | 54 s |
+| sf_cold_high | 272.01 | 0.97963 | met | 51 s |
+| sf_hot_low | 233.9 | 0.99881 | met | 55 s |
+| sf_hot_high | 230.93 | 0.89186 | met | 57 s |
+| fs_cold_low | 287.6 | 1.2751 | met | 65 s |
+| fs_cold_high | 273.88 | 0.96806 | met | 59 s |
+| fs_hot_low | 235.37 | 1.0668 | met | 66 s |
+| fs_hot_high | 230.81 | 0.90722 | met | 59 s |
+| fast_wcs | 317.07 | 0.88264 | met | 54 s |
+| slow_bcs | 267.91 | 1.2244 | met | 59 s |
 
 ### rld (right-leg loop)
 
 | Crossing | rld_phase_margin (at least 50 deg) | rld_crossover (1300 to 3200 Hz) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 73.475 | 1586.3 | met | 21 s |
-| fast_cold | 65.697 | 2650.8 | met | 24 s |
-| fast_hot_low | 61.477 | 3046.9 | met | 20 s |
-| sf_cold_low | 72.113 | 1845.4 | met | 21 s |
-| sf_cold_high | 72.127 | 1845.6 | met | 21 s |
-| sf_hot_low | 68.776 | 2139.7 | met | 20 s |
-| sf_hot_high | 68.794 | 2140 | met | 21 s |
-| fs_cold_low | 72.123 | 1845.5 | met | 21 s |
-| fs_cold_high | 72.137 | 1845.8 | met | 20 s |
-| fs_hot_low | 68.791 | 2140.2 | met | 20 s |
-| fs_hot_high | 68.809 | 2140.5 | met | 20 s |
-| fast_wcs | 73.568 | 1586.6 | met | 19 s |
-| slow_bcs | 65.568 | 2650.2 | met | 20 s |
+| slow_hot | 73.643 | 1586.3 | met | 29 s |
+| fast_cold | 65.867 | 2651 | met | 37 s |
+| fast_hot_low | 61.719 | 3047.3 | met | 28 s |
+| sf_cold_low | 72.25 | 1845.4 | met | 30 s |
+| sf_cold_high | 72.264 | 1845.7 | met | 30 s |
+| sf_hot_low | 68.974 | 2139.8 | met | 30 s |
+| sf_hot_high | 68.99 | 2140.1 | met | 27 s |
+| fs_cold_low | 72.262 | 1845.6 | met | 30 s |
+| fs_cold_high | 72.275 | 1845.9 | met | 29 s |
+| fs_hot_low | 68.99 | 2140.4 | met | 31 s |
+| fs_hot_high | 69.007 | 2140.7 | met | 35 s |
+| fast_wcs | 73.73 | 1586.7 | met | 31 s |
+| slow_bcs | 65.745 | 2650.3 | met | 30 s |
 
 ### stress_dc (device ratings at rest)
 
 | Crossing | hv_gate_voltage_dc (at most 3.3 V) | hv_drain_voltage_dc (at most 3.3 V) | Result | Run time |
 |---|---|---|---|---|
-| slow_hot | 1.6909 at temp=0 | 2.2398 at temp=70 | met | 35 s |
-| fast_cold | 2.2602 at temp=70 | 2.9194 at temp=70 | met | 32 s |
-| fast_hot_low | 1.6617 at temp=70 | 2.3202 at temp=70 | met | 31 s |
-| sf_cold_low | 1.7235 at temp=70 | 2.269 at temp=70 | met | 34 s |
-| sf_cold_high | 2.3219 at temp=70 | 2.8685 at temp=70 | met | 34 s |
-| sf_hot_low | 1.7235 at temp=70 | 2.269 at temp=70 | met | 33 s |
-| sf_hot_high | 2.3219 at temp=70 | 2.8685 at temp=70 | met | 32 s |
-| fs_cold_low | 1.6438 at temp=0 | 2.2952 at temp=70 | met | 30 s |
-| fs_cold_high | 2.198 at temp=70 | 2.8947 at temp=70 | met | 33 s |
-| fs_hot_low | 1.6438 at temp=0 | 2.2952 at temp=70 | met | 28 s |
-| fs_hot_high | 2.198 at temp=70 | 2.8947 at temp=70 | met | 31 s |
-| fast_wcs | 2.27 at temp=0 | 2.882 at temp=70 | met | 30 s |
-| slow_bcs | 1.7498 at temp=70 | 2.2626 at temp=70 | met | 27 s |
+| slow_hot | 1.6909 at temp=0 | 2.2007 at temp=70 | met | 56 s |
+| fast_cold | 2.2602 at temp=70 | 2.8859 at temp=70 | met | 50 s |
+| fast_hot_low | 1.6617 at temp=70 | 2.2867 at temp=70 | met | 50 s |
+| sf_cold_low | 1.7235 at temp=70 | 2.2454 at temp=70 | met | 54 s |
+| sf_cold_high | 2.3219 at temp=70 | 2.843 at temp=70 | met | 46 s |
+| sf_hot_low | 1.7235 at temp=70 | 2.2454 at temp=70 | met | 51 s |
+| sf_hot_high | 2.3219 at temp=70 | 2.843 at temp=70 | met | 53 s |
+| fs_cold_low | 1.6438 at temp=0 | 2.2594 at temp=70 | met | 53 s |
+| fs_cold_high | 2.198 at temp=70 | 2.8589 at temp=70 | met | 61 s |
+| fs_hot_low | 1.6438 at temp=0 | 2.2594 at temp=70 | met | 49 s |
+| fs_hot_high | 2.198 at temp=70 | 2.8589 at temp=70 | met | 44 s |
+| fast_wcs | 2.27 at temp=0 | 2.8455 at temp=70 | met | 44 s |
+| slow_bcs | 1.7498 at temp=70 | 2.2621 at temp=70 | met | 38 s |
 
 ### noise (core)
 
 | Crossing | noise (at most 8 uVrms) | Result | Run time |
 |---|---|---|---|
-| slow_hot | 5.2815 | met | 12 s |
-| fast_cold | 4.2568 | met | 13 s |
-| fast_hot_low | 5.0801 | met | 12 s |
-| sf_cold_low | 4.0277 | met | 15 s |
-| sf_cold_high | 4.0253 | met | 13 s |
-| sf_hot_low | 5.2044 | met | 14 s |
-| sf_hot_high | 5.2003 | met | 14 s |
-| fs_cold_low | 4.1792 | met | 13 s |
-| fs_cold_high | 4.178 | met | 15 s |
-| fs_hot_low | 5.0305 | met | 15 s |
-| fs_hot_high | 5.0268 | met | 15 s |
-| fast_wcs | 4.799 | met | 13 s |
-| slow_bcs | 4.4374 | met | 15 s |
+| slow_hot | 5.1461 | met | 18 s |
+| fast_cold | 4.1075 | met | 20 s |
+| fast_hot_low | 4.9383 | met | 17 s |
+| sf_cold_low | 3.9195 | met | 21 s |
+| sf_cold_high | 3.9176 | met | 20 s |
+| sf_hot_low | 5.0802 | met | 21 s |
+| sf_hot_high | 5.0768 | met | 21 s |
+| fs_cold_low | 4.0407 | met | 20 s |
+| fs_cold_high | 4.0399 | met | 19 s |
+| fs_hot_low | 4.8893 | met | 17 s |
+| fs_hot_high | 4.8865 | met | 20 s |
+| fast_wcs | 4.6259 | met | 24 s |
+| slow_bcs | 4.345 | met | 23 s |
 
 ## Misses and failures
 
@@ -172,4 +172,4 @@ Every binding row was met at every crossing.
 
 ## Run
 
-The 91 runs took 53 min 13 s of wall time, 3 at a time with one ngspice thread each. Every run's deck and log stay in build/crossings/CROSSING/BENCH.
+The 91 runs took 82 min 17 s of wall time, 3 at a time with one ngspice thread each. Every run's deck and log stay in build/crossings/CROSSING/BENCH.

@@ -52,7 +52,7 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors, capacitors 
 | Transimpedance Rz | open loop, either amplifier | at least 100 MOhm | 57 GOhm | fast |
 | Inverting-input resistance ri | model parameter | at most 55 kOhm | 33.2 kOhm | fast |
 
-All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.12 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.89 V). At the 13 crossings of doc/crossings.md (revision cf38664) the largest figures are 3.20 V over the transient (fs at 3.6 V and 0 C) and 2.92 V at the DC points.
+All figures in the table are extracted, from the release run above; the output range, Rz and ri come from the extracted core with the bias network, and the model agreement compares the model with the extracted core. Every row of the table is met. Every hv MOS device stays within its 3.3 V rating at 0 C and at 70 C at each of the three corners, through start-up, gain toggles, a lead off and an input held at either rail (largest 3.14 V drain to source, fast at 70 C; 3.12 V at 0 C), and at the DC operating point of both gain states, where the nodes that only leakage sets have settled (largest 2.89 V). At the 13 crossings of doc/crossings.md (revision 86b08da) the largest figures are 3.19 V over the transient (fs at 3.6 V and 0 C) and 2.89 V at the DC points.
 
 ## Typical curves
 
