@@ -21,7 +21,7 @@ Turmic has no clocked logic. The gain pin drives the gain network's hv input sta
 
 ## Results
 
-These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 86b08da, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 37 rows met. The two bandwidth rows at each end of the supply and temperature ranges run the bandwidth bench at 0 and 70 C and at 3.0 and 3.6 V with each corner's transistors and passives, and the bandwidth rows below give the worst of those twelve runs. All three blocks are drawn: the core (both amplifiers and the gain network), the right-leg drive and the bias network. The benches simulate the extracted netlists of the core and the right-leg drive (capacitance extraction of `build/layout/core.gds` and `build/layout/rld.gds`) and the bias network's schematic, because with the bias network's extracted netlist ngspice lost the operating points of several benches (signoff/pending, bias_extracted; the operating-point note, ninth occurrence). The extracted bias network is simulated by its own configuration and by the macro's gain row, below. The Source column names the netlists of each row: "extracted core and rld" for the benches of the whole channel, and "extracted core" for those that hold only the core and the bias network (the model, rails and output-sweep benches). M1's bias source in each amplifier is 1.4 times the vfp sense device, which raises the output-pair current 1.2 times and holds the gain-4 bandwidth on the slow corner's passives at 70 C (design notes, bandwidth over temperature; the note on the bandwidth at 70 C). Against the release run of revision cf38664, before that change, the gain-4 bandwidth at slow moved from 21.67 to 23.95 kHz (18.93 to 21.25 kHz at 70 C), ri at fast from 40.7 to 33.2 kOhm, the output-pair current from between 0.348 and 0.375 uA to between 0.427 and 0.460 uA, the worst CMRR sample from 89.83 to 92.91 dB, the bandwidth ratio at fast from 0.590 to 0.640, the noise at fast from 5.07 to 4.93 uVrms, the offset's 3 sigma at fast from -5.29 to -5.72 mV, the current-feedback margin at fast from 56.5 to 53.5 deg, the rail margin at fast from 55.4 to 56.1 deg and the supply current from 19.4 to 19.9 uA.
+These figures come from the release sign-off run `signoff run signoff/turmic.toml --release` on revision 86b08da, at the typical, slow and fast corners, which ended SIGNOFF PASS with all 37 rows met. The two bandwidth rows at each end of the supply and temperature ranges run the bandwidth bench at 0 and 70 C and at 3.0 and 3.6 V with each corner's transistors and passives, and the bandwidth rows below give the worst of those twelve runs. All three blocks are drawn: the core (both amplifiers and the gain network), the right-leg drive and the bias network. The benches simulate the extracted netlists of the core and the right-leg drive (capacitance extraction of `build/layout/core.gds` and `build/layout/rld.gds`) and the bias network's schematic, because with the bias network's extracted netlist ngspice lost the operating points of several benches (signoff/pending, bias_extracted; the operating-point note, ninth occurrence). The extracted bias network is simulated by its own configuration and by the macro's gain row, below. The Source column names the netlists of each row: "extracted core and rld" for the benches of the whole channel, and "extracted core" for those that hold only the core and the bias network (the model, rails and output-sweep benches). M1's bias source in each amplifier is 1.4 times the vfp sense device, which raises the output-pair current 1.2 times and holds the gain-4 bandwidth on the slow corner's passives at 70 C (design notes, bandwidth over temperature; the note on the bandwidth at 70 C). Against the release run of revision cf38664, before that change, the gain-4 bandwidth at slow moved from 21.67 to 23.95 kHz (at 70 C and 3.0 V, from 18.93 kHz in a run of the unchanged circuit on revision 5931b3c to 21.25 kHz), ri at fast from 40.7 to 33.2 kOhm, the output-pair current from between 0.348 and 0.375 uA to between 0.427 and 0.460 uA, the worst CMRR sample from 89.83 to 92.91 dB, the bandwidth ratio at fast from 0.590 to 0.640, the noise at fast from 5.07 to 4.93 uVrms, the offset's 3 sigma at fast from -5.29 to -5.72 mV, the current-feedback margin at fast from 56.5 to 53.5 deg, the rail margin at fast from 55.4 to 56.1 deg and the supply current from 19.4 to 19.9 uA.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
