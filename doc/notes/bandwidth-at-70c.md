@@ -17,7 +17,7 @@ Scratch runs on copies of revision 5931b3c, each with the core redrawn and extra
 | xmb1 1.5 times | 21.70 kHz | 31.62 kHz | 53.0 deg | 55.4 deg | sign-off run lost the supply bench at typ and the rails sweep at fast |
 | xmb1 1.4 times (kept) | 21.25 kHz | 31.22 kHz | 53.5 deg | 56.1 deg | supply bench by the transient fallback at typ |
 
-A smaller Cz raises both gains' poles alike and brings the current-feedback crossover toward the rail loops: it left 1.4 deg above the project's 50 deg row at fast, and it was not run at the slow_bcs crossing, where Cz is smallest and the margin was already the least of the crossings (54.9 deg). A larger IQ lowers ri alone, which weighs twice as much at gain 4 as at gain 2, so it raises the gain-4 pole more than the gain-2 pole that sets the margin. The operating points lost at 1.3 and 1.5 times are numerical (operating-point note, tenth occurrence); 1.4 times was kept for the margins of the table, and it converged in every bench.
+A smaller Cz raises both gains' poles alike and brings the current-feedback crossover toward the rail loops: it left 1.4 deg above the project's 50 deg row at fast, and it was not run at the slow_bcs crossing, where Cz is smallest and the margin was already the least of the crossings (54.9 deg). A larger IQ lowers ri alone, which weighs twice as much at gain 4 as at gain 2, so it raises the gain-4 pole more than the gain-2 pole that sets the margin. The operating points lost at 1.3 and 1.5 times are numerical (operating-point note, tenth occurrence); 1.4 times was kept: it lies between the two in bandwidth and margin, and, unlike them, it converged in every bench.
 
 ## Fix
 M1's bias source is 1.4 times the vfp sense device (two hv PMOS 28/20 in series in place of 20/20), so I1 is 1.4 times the sense current. In weak inversion the loop Vsg(M1) + Vgs(M2) = Vbe(Q3) + Vsg(M4) turns I1 times k into IQ times k^(n/(1+n)), about 1.2 times: the rails bench gives IQ 0.43 to 0.46 uA over the corners, where it gave 0.35 to 0.38 uA, and the model bench gives ri 29 to 33 kOhm, where it gave 36 to 41 kOhm. The bias source's area grows from 800 to 1120 um2, and the input noise at fast moved from 5.07 to 4.93 uVrms. The sign-off run of revision d669653 meets both crossings rows at every corner, 21.25 kHz at gain 4 at worst (slow, 70 C, 3.0 V), and every other row as before; the supply bench there converged only through ngspice's transient fallback, which the supply bench's KLU mends (revision 86b08da). On that revision the crossings (`make crossings`) met every row, with the least current-feedback margin 52.3 deg at slow_bcs.

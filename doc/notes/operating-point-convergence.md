@@ -44,5 +44,5 @@ The extracted bias network alone converges at slow, and so does the channel with
 The channel's benches therefore simulate the bias network's schematic, the extracted core and the extracted right-leg drive, and the extracted bias network is simulated by its own configuration and by the channel macro's row. The open item stands in signoff/pending (bias_extracted).
 
 ## Tenth occurrence
-With M1's bias source widened (note on the bandwidth at 70 C), the supply bench, the only channel bench without KLU, lost its operating point at typ: gmin stepping, source stepping and the transient fallback all failed with the source 1.3 and 1.5 times the sense device, in `signoff sim signoff/turmic.toml supply --corner typ` and in the sign-off run of the 1.5 times copy. With the 1.4 times source kept, the sign-off run of revision d669653 found the point only by the transient fallback, which gave 20.37 uA. The run's own deck with `.options klu` converged by gmin stepping to 19.93 uA at 1.4 times and to 20.05 uA at 1.5 times. The supply bench now uses KLU, as the other channel benches do.
-The same sign-off run of the 1.5 times copy lost the rails bench at fast: its DC sweep of both inputs stopped at 2.83 V, where the vfp sense loop leaves regulation and nsp falls by 1 V within 20 mV of input, with gmin stepping, source stepping and the transient fallback failing; KLU did not help. The same deck swept in 2 mV steps passed the knee with every node moving smoothly through it (a scratch run), as in the seventh occurrence. The 1.4 times source converged at 5 mV steps at all three corners, so the bench is unchanged.
+With M1's bias source widened (note on the bandwidth at 70 C), the supply bench, which had no KLU, lost its operating point at typ: gmin stepping, source stepping and the transient fallback all failed with the source 1.3 and 1.5 times the sense device, in `signoff sim signoff/turmic.toml supply --corner typ` and in a sign-off run of the working tree with the 1.5 times source. With the 1.4 times source kept, the sign-off run of revision d669653 found the point only by the transient fallback, which gave 20.37 uA. The run's own deck with `.options klu` converged by gmin stepping to 19.93 uA at 1.4 times and to 20.05 uA at 1.5 times. The supply bench now uses KLU, as the bandwidth, CMRR, channel, linearity, right-leg and DC stress benches do.
+The same sign-off run with the 1.5 times source lost the rails bench at fast: its DC sweep of both inputs stopped at 2.83 V, where the vfp sense loop leaves regulation and nsp falls by 1 V within 20 mV of input, with gmin stepping, source stepping and the transient fallback failing; KLU did not help. The same deck swept in 2 mV steps passed the knee with every node moving smoothly through it (a scratch run), as in the seventh occurrence. The 1.4 times source converged at 5 mV steps at all three corners, so the bench is unchanged.
